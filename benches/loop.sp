@@ -1,0 +1,120 @@
+RobustRingClock loop: replica-bias loop gain by double injection at nbias
+.include cells/ring_core.spice
+.include benches/ibias_sink.spice
+
+vdd vdd 0 {vdd}
+
+* sources
+xsink pbias 0 ibias_sink
+vvref vref_src 0 0.3
+rvref vref_src vref 10k
+vvtune vtune_src 0 0.65
+rvtune vtune_src vtune 10k
+vvb vb_src 0 1.0
+rvb vb_src vb 10k
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+xenable vdd 0 en pbias ena ena_n clk_en enable_control
+xptat vdd 0 clk_en ena_n pbias pbias_t bias_ptat
+xota vdd 0 clk_en ena_n pbias vref vrep nbias_ota bias_ota
+
+* loop broken between the output stage and the loads,
+* with series voltage and shunt current injection
+vinj nbias_ota nbias dc 0 ac 1
+iinj 0 nbias dc 0 ac 0
+
+* the ring sits at its balanced operating point, not oscillating; that is
+* acceptable here, since its loads still present their gates to nbias
+xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep ring_core
+
+* bias nodes start near their values; .nodeset, since the operating point ignores .ic
+.nodeset v(pbias)={vdd-0.55} v(pbias_t)={vdd-0.55} v(vrep)=0.3
+.nodeset v(nbias)=0.75 v(nbias_ota)=0.75 v(xota.out)={vdd-0.72}
+
+.control
+op
+let nbias_op = v(nbias)
+let out_op = v(xota.out)
+let vrep_op = v(vrep)
+echo "nbias_v = $&nbias_op"
+echo "ota_out_v = $&out_op"
+let headroom = v(vdd) - nbias_op
+echo "vrep_v = $&vrep_op"
+echo "stage_headroom_v = $&headroom"
+
+* voltage injection
+ac dec 40 10 1g
+let va = v(nbias_ota)
+let vb = v(nbias)
+set vplot = $curplot
+
+* current injection
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 40 10 1g
+let iv = i(vinj)
+
+* loop gain t = (tv ti - 1) / (tv + ti + 2)
+let tv = -{$vplot}.va/{$vplot}.vb
+let ti = -iv/(1+iv)
+let tloop = (tv*ti-1)/(tv+ti+2)
+let tdb = db(tloop)
+let tdeg = 180/pi*cph(tloop)
+let f = real(frequency)
+let n = length(tdb)
+let dc_gain_db = tdb[0]
+let dc_sign = real(tloop[0])
+echo "dc_loop_gain_db = $&dc_gain_db"
+
+* first downward crossing of 0 dB, interpolated in log frequency
+let k = 0
+let found = 0
+while k < n-1
+  if found = 0
+    if tdb[k] >= 0
+      if tdb[k+1] < 0
+        let x = tdb[k]/(tdb[k]-tdb[k+1])
+        let fc = exp(ln(f[k]) + x*(ln(f[k+1])-ln(f[k])))
+        let pc = tdeg[k] + x*(tdeg[k+1]-tdeg[k])
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* first crossing of -180 degrees
+let k = 0
+let foundg = 0
+while k < n-1
+  if foundg = 0
+    if tdeg[k] > -180
+      if tdeg[k+1] <= -180
+        let x = (tdeg[k]+180)/(tdeg[k]-tdeg[k+1])
+        let gm180 = -(tdb[k] + x*(tdb[k+1]-tdb[k]))
+        let foundg = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* a loop gain that is not positive at dc is positive feedback and gets no margin
+if dc_sign <= 0
+  echo "loop gain at dc is not positive"
+  let found = 0
+end
+if found = 1
+  let pm = 180 + pc
+  let ugf = fc/1e3
+  echo "phase_margin_deg = $&pm"
+  echo "ugf_khz = $&ugf"
+  if foundg = 1
+    echo "gain_margin_db = $&gm180"
+  end
+else
+  echo "no unity-gain crossing found"
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+* differential to single-ended clock buffer
+.subckt clock_buffer vdd vss ena_n pbias inp inn clk_en clk
+
+* tail supply switch, about 4 mV drop at 2 uA, close to the ring core switch
+xsw vsw ena_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* tail, eight units (2 uA)
+xt1 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+xt2 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+xt3 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+xt4 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+xt5 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+xt6 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+xt7 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+xt8 cs pbias vsw vsw sg13_lv_pmos w=0.5u l=4u
+
+* pair, weak inversion, 4u x 1u for about 1.3 mV offset sigma
+* bulk on the tail supply rather than cs, because the body effect lifts cs
+* and keeps the pair saturated above the mirror diodes at ss hot
+xpa na inn cs vsw sg13_lv_pmos w=4u l=1u
+xpb nb inp cs vsw sg13_lv_pmos w=4u l=1u
+
+* nmos mirrors, long and narrow for matching within the headroom under cs
+xna na na vss vss sg13_lv_nmos w=0.4u l=4u
+xdn out na vss vss sg13_lv_nmos w=0.4u l=4u
+xnb nb nb vss vss sg13_lv_nmos w=0.4u l=4u
+xnm pm nb vss vss sg13_lv_nmos w=0.4u l=4u
+
+* pmos mirror, 0.3u x 1.5u keeps pm near 8 fF with wiring
+* sources on vdd because this branch conducts only through xnm.
+* A switched source would let the held output back-drive the tails through xup.
+xpm pm pm vdd vdd sg13_lv_pmos w=0.3u l=1.5u
+xup out pm vdd vdd sg13_lv_pmos w=0.3u l=1.5u
+
+* 17 fF on na delays the pull-down as much as pm delays the pull-up
+xcd na vss cap_cmim w=3.37u l=3.37u
+
+* holds out high, so clk low, while clk_en is low
+* minimum size is enough against at most 2 uA from xdn
+xhold out clk_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* output inverter, small to keep out light
+* threshold below mid-rail, where the out edges of both mirrors meet
+xin clk out vss vss sg13_lv_nmos w=0.15u l=0.13u
+xip clk out vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+
+* estimated wire loads
+cwna na vss 1f
+cwnb nb vss 1f
+cwpm pm vss 1f
+cwout out vss 1f
+.ends clock_buffer

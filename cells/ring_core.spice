@@ -1,0 +1,47 @@
+* four-stage MCML ring with replica, input diodes and tails' supply switch
+.subckt ring_core vdd vss ena_n pbias pbias_t nbias vtune vb outp outn vrep
+
+* supply switch for every tail and both diodes, open while disabled
+* shared by the diodes and every tail, so its drop (about 4 mV) cancels in the mirror
+xsw vdds ena_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* input diode, four units for the 1.0 uA reference
+xdc1 pbias pbias vdds vdds sg13_lv_pmos w=0.5u l=4u
+xdc2 pbias pbias vdds vdds sg13_lv_pmos w=0.5u l=4u
+xdc3 pbias pbias vdds vdds sg13_lv_pmos w=0.5u l=4u
+xdc4 pbias pbias vdds vdds sg13_lv_pmos w=0.5u l=4u
+
+* ptat diode, two units, fed by bias_ptat
+xdp1 pbias_t pbias_t vdds vdds sg13_lv_pmos w=0.5u l=4u
+xdp2 pbias_t pbias_t vdds vdds sg13_lv_pmos w=0.5u l=4u
+
+* ring, one crossed connection
+* varactor lengths staggered, so that the c-v steps of cells 1 and 3 sit
+* about 0.15 V above those of cells 2 and 4 and the tuning curve is wider
+x1 vdds vss outn outp r1p r1n pbias pbias_t nbias vtune vb delay_cell wvar=54u lvar=0.2u
+x2 vdds vss r1p r1n r2p r2n pbias pbias_t nbias vtune vb delay_cell wvar=22u lvar=0.5u
+x3 vdds vss r2p r2n r3p r3n pbias pbias_t nbias vtune vb delay_cell wvar=54u lvar=0.2u
+x4 vdds vss r3p r3n outp outn pbias pbias_t nbias vtune vb delay_cell wvar=22u lvar=0.5u
+
+* start-up imbalance, 6 fF on one output of the first cell
+xcs r1p vss cap_cmim w=2u l=2u
+
+xrep vdds vss pbias pbias_t nbias vrep replica_cell
+
+* decoupling
+xcdt vtune vss cap_cmim w=26u l=26u
+xcdb vb vss cap_cmim w=26u l=26u
+
+* estimated wire loads
+cw1p r1p vss 10f
+cw1n r1n vss 10f
+cw2p r2p vss 10f
+cw2n r2n vss 10f
+cw3p r3p vss 10f
+cw3n r3n vss 10f
+cw4p outp vss 10f
+cw4n outn vss 10f
+cwrep vrep vss 5f
+cwnb nbias vss 20f
+
+.ends ring_core

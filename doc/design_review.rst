@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and
+a second reading of the plan and the specification added two cases (DR13 and
+DR14). Each case below was worked through the plan at its worst corner. The
+last column names the bench, row or test of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - The load's conductance falls about three times from slow_cold to
+       fast_hot, so nbias must span about 0.75 to 1.1 V, beyond what a
+       PMOS-input OTA output can reach with its inputs at 0.3 V.
+     - blocks frequency, tuning, swing, duty and supply rows
+     - bias_ota drives nbias through a PMOS common-source stage into a
+       diode-connected NMOS of the load's size, which reaches vdd less one
+       saturation voltage.
+     - loop bench (nbias_v, ota_out_v at every corner); clock_swing, duty,
+       tune_low and tune_high rows at fast_hot
+   * - DR2
+     - A load near saturation at slow_cold raises the replica gain and drops
+       the vrep pole into the loop's band, leaving 11 to 45 degrees of phase
+       margin.
+     - blocks phase_margin
+     - A Miller capacitor from the OTA output back to vrep, with a nulling
+       resistor that keeps its zero in the left half plane, sized for the
+       replica gain at slow_cold (see bias_ota).
+     - phase_margin row at every corner; loop bench prints ugf_khz
+   * - DR3
+     - A replica load of one device three times as long has a lower threshold
+       than the ring load, so the ring's high level climbs past 0.3 V.
+     - blocks tuning, swing and duty at slow_cold
+     - replica_cell uses three ring-load devices in series, drawn alike.
+     - clock bench prints ring_high_v at every corner
+   * - DR4
+     - The loads, the pairs and the varactor all slow the ring when hot, so
+       the temperature span exceeds 10 %.
+     - blocks temperature_span
+     - bias_ptat adds a share of the tail current that rises with absolute
+       temperature; varactor lengths are staggered between cells (0.2 um and
+       0.5 um).
+     - temperature_span row, run at vtune 0.3, 0.65 and 1.0 V
+   * - DR5
+     - In the clock buffer the pull-up passes one more mirror than the
+       pull-down; a slow PMOS mirror node skews the duty cycle by 2 to 9 %.
+     - blocks duty with large mirrors
+     - The PMOS mirror node is kept near 8 fF, and 17 fF on the NMOS mirror
+       node delays the pull-down by as much as the PMOS mirror delays the
+       pull-up, so the two edges match rather than each being fast (see
+       clock_buffer).
+     - duty and duty_mismatch rows at vtune 0.3, 0.65 and 1.0 V
+   * - DR6
+     - With en low, nbias pulled to vdd drives the OTA's output-side PMOS
+       backwards, about 13 uA while disabled.
+     - breaks the power-down requirement
+     - Every branch is switched at its source and the OTA output is isolated
+       from nbias. No node is pulled to a rail through a device that can
+       conduct backwards.
+     - startup bench prints disabled_ua, and tests/powerdown.tcl bounds it
+       to 0.5 uA at every corner after the sign-off run
+   * - DR7
+     - The start-up count passes a ring that never starts, counts from t = 0
+       on a supply ramp, and runs only at nominal vtune.
+     - blocks trust in the startup row
+     - The count runs from the en edge or from vdd crossing 1.08 V to the
+       first cycle after which every cycle is full swing, needs ten clean
+       cycles, and runs at vtune 0.3 and 0.65 V.
+     - startup row; tests/startup_cycles.test (flat line, too few clean
+       cycles, ramp, late glitch)
+   * - DR8
+     - With en high and no reference current the clock buffer's output node
+       floats and clk can sit mid-rail.
+     - costs margin
+     - A reference-present detector in enable_control holds clk low, and
+       also gates the start of bias_ptat and bias_ota, which otherwise ran
+       without a reference (see the note on bias blocks).
+     - startup bench prints clk_noref_v; tests/powerdown.tcl bounds it at
+       every corner
+   * - DR9
+     - Disconnecting ibias at the pin lets the sink pull it to 0 V, and the
+       pbias gate load then overshoots at enable.
+     - costs start-up margin
+     - The input diode's source is switched (ring_core), not the pin, so
+       pbias approaches its value from the over-driven side.
+     - startup row at every corner
+   * - DR10
+     - nbias parked at vdd must slew about 0.9 V on several pF with 0.5 uA,
+       14 to 54 cycles.
+     - blocks startup
+     - Bias nodes start from parked values (see bias_ota and bias_ptat), and
+       the OTA has a start-up boost of four units for 1 to 2 us. The startup
+       row is still missed at fast_hot (see the note on start-up) and is
+       listed in signoff/pending.
+     - startup row at vtune 0.3 V at every corner
+   * - DR11
+     - The ring switches nearly fully, so f = k / (2 pi R C) with k above 1,
+       and the first sizing missed tune_low.
+     - blocks tune_low and frequency
+     - k was measured from the first ring transient and the node capacitance
+       resized.
+     - sweep and frequency rows; operating_point bench (k_factor)
+   * - DR12
+     - A model bench re-running a 55-point grid takes about 14 minutes a
+       corner.
+     - costs the 30-minute aim
+     - The model bench is to be one staircase transient a corner (not built
+       yet, listed in signoff/pending).
+     - CI wall time printed by .ci/run
+   * - DR13
+     - At fast_hot and 1.08 V the loads need more gate voltage than the
+       output stage can give, so the replica loop rails and the frequency
+       drops far more than 3 %.
+     - blocks supply_pushing
+     - Loads shortened to 0.15/3 um, so that nbias stays near 0.8 V at 105 C
+       and 1.08 V, and compensation sized for the higher replica gain at
+       slow_cold.
+     - supply bench at every corner (1.08 to 1.32 V); own rows
+       replica_regulation (1.08 and 1.32 V) and stage_headroom (1.08 V) at
+       every corner
+   * - DR14
+     - Temperature compensation judged only at vtune 0.65 V, where the
+       varactor term cancels; at 0.3 and 1.0 V the PTAT share
+       overcompensates.
+     - blocks temperature_span at the ends of the tuning range
+     - The temperature bench runs at vtune 0.3, 0.65 and 1.0 V and prints the
+       largest span; the PTAT share is sized to balance the centre against
+       the ends.
+     - temperature_span row

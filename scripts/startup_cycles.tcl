@@ -1,0 +1,195 @@
+# Start-up count of the startup bench.
+#
+# Cycles are counted at the settled frequency, from the 50 % point of en (or
+# the supply crossing 1.08 V on a ramp) to the end of the first clk cycle
+# after which every cycle swings from below 10 % to above 90 % of vdd and the
+# ring's differential amplitude stays within 10 % of its final value.  A run
+# with fewer than ten such cycles gives no count.
+
+namespace eval startup {
+    variable low_share 0.1
+    variable high_share 0.9
+    variable amplitude_tolerance 0.1
+    variable clean_cycles_needed 10
+    variable ramp_threshold 1.08
+}
+
+# columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
+proc startup::read_table {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "$path holds no waveform"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set expected {time v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)}
+    if {$names ne $expected} {
+        error "$path has columns '$names', expected '$expected'"
+    }
+    set rows {}
+    set row_number 1
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $expected]} {
+            error "$path line $row_number has [llength $fields] fields"
+        }
+        foreach field $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                error "$path line $row_number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# time where column rises through level, after start; linear between samples
+proc startup::rising_crossings {rows column level start} {
+    set times {}
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne {} && $time > $start} {
+            lassign $previous last_time last_value
+            if {$last_value < $level && $value >= $level} {
+                set fraction [expr {($level - $last_value) / ($value - $last_value)}]
+                lappend times [expr {$last_time + $fraction * ($time - $last_time)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $times
+}
+
+proc startup::start_time {rows kind} {
+    variable ramp_threshold
+    if {$kind eq "enable"} {
+        set final [lindex [lindex $rows end] 3]
+        set crossings [rising_crossings $rows 2 [expr {0.5 * $final}] -1]
+    } elseif {$kind eq "ramp"} {
+        set crossings [rising_crossings $rows 3 $ramp_threshold -1]
+    } else {
+        error "unknown start kind '$kind'"
+    }
+    if {[llength $crossings] == 0} {
+        error "no $kind start found"
+    }
+    return [lindex $crossings 0]
+}
+
+# per clk cycle: lowest and highest share of vdd, differential ring amplitude
+proc startup::cycle_figures {rows edges} {
+    set figures {}
+    set index 0
+    set count [llength $rows]
+    for {set k 0} {$k < [llength $edges] - 1} {incr k} {
+        set begin [lindex $edges $k]
+        set end [lindex $edges [expr {$k + 1}]]
+        set low 1e9
+        set high -1e9
+        set ring_low 1e9
+        set ring_high -1e9
+        while {$index < $count && [lindex $rows $index 0] < $begin} {
+            incr index
+        }
+        set scan $index
+        while {$scan < $count && [lindex $rows $scan 0] <= $end} {
+            lassign [lindex $rows $scan] time clk en vdd ringp ringn
+            set share [expr {$clk / $vdd}]
+            set low [expr {min($low, $share)}]
+            set high [expr {max($high, $share)}]
+            set differential [expr {$ringp - $ringn}]
+            set ring_low [expr {min($ring_low, $differential)}]
+            set ring_high [expr {max($ring_high, $differential)}]
+            incr scan
+        }
+        lappend figures [list $begin $end $low $high [expr {$ring_high - $ring_low}]]
+    }
+    return $figures
+}
+
+# returns the count, or raises an error saying why there is none
+proc startup::count {rows kind} {
+    variable low_share
+    variable high_share
+    variable amplitude_tolerance
+    variable clean_cycles_needed
+
+    set start [start_time $rows $kind]
+    set final_vdd [lindex [lindex $rows end] 3]
+    set edges [rising_crossings $rows 1 [expr {0.5 * $final_vdd}] $start]
+    set cycles [cycle_figures $rows $edges]
+    if {[llength $cycles] < $clean_cycles_needed} {
+        error "only [llength $cycles] clk cycles after the start"
+    }
+
+    # final amplitude: mean of the last three cycles
+    set sum 0.0
+    foreach cycle [lrange $cycles end-2 end] {
+        set sum [expr {$sum + [lindex $cycle 4]}]
+    }
+    set final_amplitude [expr {$sum / 3.0}]
+    if {$final_amplitude <= 0.0} {
+        error "no ring amplitude"
+    }
+
+    # first cycle from which every cycle is clean
+    set first_clean [llength $cycles]
+    for {set k [expr {[llength $cycles] - 1}]} {$k >= 0} {incr k -1} {
+        lassign [lindex $cycles $k] begin end low high amplitude
+        set settled [expr {abs($amplitude - $final_amplitude) <= $amplitude_tolerance * $final_amplitude}]
+        if {$low < $low_share && $high > $high_share && $settled} {
+            set first_clean $k
+        } else {
+            break
+        }
+    }
+    set clean [expr {[llength $cycles] - $first_clean}]
+    if {$clean < $clean_cycles_needed} {
+        error "only $clean clean cycles at the end of the run"
+    }
+
+    set settled_period [expr {([lindex $edges end] - [lindex $edges end-10]) / 10.0}]
+    set finish [lindex $cycles $first_clean 1]
+    return [expr {($finish - $start) / $settled_period}]
+}
+
+proc startup::main {directory} {
+    set files [lsort [glob -nocomplain -directory $directory startup_*]]
+    if {[llength $files] == 0} {
+        puts "startup: no waveform files in $directory"
+        return 1
+    }
+    set failures 0
+    foreach path $files {
+        set name [file tail $path]
+        if {[string match startup_enable_* $name]} {
+            set kind enable
+        } elseif {[string match startup_ramp_* $name]} {
+            set kind ramp
+        } else {
+            puts "$name: unknown run kind"
+            incr failures
+            continue
+        }
+        if {[catch {count [read_table $path] $kind} result]} {
+            puts "$name: no count ($result)"
+            incr failures
+        } else {
+            puts "$name: [format %.2f $result] cycles"
+            puts "cycles = [format %.3f $result]"
+        }
+    }
+    return [expr {$failures > 0}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set directory [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    exit [startup::main $directory]
+}

@@ -1,0 +1,83 @@
+RobustRingClock
+===============
+
+RobustRingClock is an 8 MHz clock oscillator IP for the switching controller
+of a power-management chip. It runs from the always-on 1.2 V rail (1.08 to
+1.32 V, -40 to 105 C) in IHP SG13G2 with sg13_lv devices. Four MOS
+current-mode logic delay cells form a differential ring whose outputs swing
+between ground and 0.3 V. A replica-bias loop holds that swing at the vref
+input, and inversion-mode PMOS varactors on every cell output tune the
+frequency with vtune. A differential-to-single-ended amplifier and an inverter
+make the CMOS clock.
+
+```
+ ibias ──► input diode ──pbias──────────────────────────► every tail
+              └──► bias_ptat ──pbias_t (PTAT share)──────► every tail
+ vref ───► bias_ota ◄── vrep ── replica_cell
+              └─► output stage ──nbias──► loads of every delay cell and of the replica
+ vtune, vb ──► I-MOS varactors on every cell output
+ ┌──► delay_cell 1 ─► delay_cell 2 ─► delay_cell 3 ─► delay_cell 4 ──┐
+ └──────────────────────── crossed (one inversion) ◄─────────────────┤
+                                                    clock_buffer ◄───┘──► clk
+ en ──► enable_control (en buffers, reference-present detector) ──► every block
+```
+
+## Results
+
+Every figure below comes from the schematic (kit transistors, kit capacitors
+and resistors, estimated wire loads), simulated in ngspice by the sign-off run
+of `make test` at the corner named. The ring core is not drawn yet, so the
+rows that the specification sets on the extracted core (tuning and duty) are
+judged here on the schematic only.
+
+RESULTS_TABLE
+
+The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
+passives wcs) and fast_hot (ff, 1.32 V, 105 C, passives bcs). Where a row is
+run at several controls or supplies, the worst figure is given.
+
+The startup row is missed at fast_hot and stands in signoff/pending, with the
+attempts made so far. The list also holds every part of the specification that
+is not built yet: the drawn and extracted ring core, the Verilog-A model and
+its bench, the planted faults and the run at the remaining corner crossings.
+The operating point of the three corners and the measured k of
+f = k / (2 pi R C) are given in doc/operating_point.rst, and each design
+failure met so far has a short note in doc/notes/.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make run` | the whole oscillator at the typical corner: frequency and duty (clock bench), then power with vtune trimmed to 8.0 MHz (power bench) |
+| `make test` | what CI runs: the unit tests of the project's own measurements, `signoff run` on each configuration in signoff/, the power-down bounds, then signoff/pending and the wall time |
+
+`make test` needs the `signoff` command, the project's sign-off tool, which
+is installed on the design machine and in CI. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands in signoff/pending, and `make test` accepts it while the specification
+is being built. It also needs ngspice, Tcl (tclsh with tcltest) and the IHP
+SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian where
+they are missing and then runs `make test`.
+
+## Pins
+
+| Pin | Direction | Nominal | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.20 V (1.08 to 1.32 V), 0 V | the only supply |
+| en | input | CMOS, active high | low turns every branch off and holds clk low |
+| ibias | input | 1.0 uA sunk by the PMU | gate and drain of the input diode |
+| vref | input | 0.30 V | swing reference, draws no DC current |
+| vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
+| vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
+| clk | output | CMOS, 8 MHz | low while en is low or the reference is absent |
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, the top level robustringclock |
+| benches/ | ngspice decks, the harness and the bench's reference sink |
+| scripts/ | Tcl measurements run by benches (start-up count, power trim search) |
+| signoff/ | the sign-off configuration, the locked limits' copy, pending |
+| tests/ | tcltest tests of the measurements and the power-down check |
+| doc/ | design review, operating point, design notes |
