@@ -1,8 +1,9 @@
-Reference sink current and output impedance at 0.7 V
+Reference sink current and output impedance at the input diode's level
 .include benches/ibias_sink.spice
 
 xsink pin 0 ibias_sink
-vpin pin 0 dc 0.7 ac 1
+* the pin sits one diode drop (about 0.55 V) below the supply
+vpin pin 0 dc {vdd-0.55} ac 1
 
 .control
 op

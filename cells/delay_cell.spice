@@ -15,7 +15,7 @@ xtp3 cs pbias_t vdds vdds sg13_lv_pmos w=0.5u l=4u
 xpa outn inp cs cs sg13_lv_pmos w=3u l=0.5u ng=3
 xpb outp inn cs cs sg13_lv_pmos w=3u l=0.5u ng=3
 
-* triode loads, minimum width; 3u long keeps nbias near 0.8 V at 105 C, so the
+* triode loads, minimum width; 3u long keeps nbias near 0.72 V at 105 C, so the
 * output stage still reaches it at 1.08 V
 xla outn nbias vss vss sg13_lv_nmos w=0.15u l=3u
 xlb outp nbias vss vss sg13_lv_nmos w=0.15u l=3u

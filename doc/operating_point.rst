@@ -75,10 +75,9 @@ highest point in the cycle.
      - 132
 
 The loads need far less gate voltage than the plan estimated (0.73 V against
-1.10 V at fast_hot), because they are 3 um long rather than 4 um and the loop
-sets them for a swing that the ring never fully reaches. At 8 MHz each stage
-has only about 15 ns, so the outputs peak at 0.18 to 0.23 V rather than at
-the replica's 0.30 V.
+1.10 V at fast_hot), and they are 3 um long rather than 4 um. The ring's
+outputs peak at 0.18 to 0.23 V rather than at the replica's 0.30 V, because
+each stage switches again before its output has settled.
 
 k is measured from the slope of the period against added node capacitance.
 The bench repeats the run with 20 fF more on every ring node, so that

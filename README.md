@@ -26,11 +26,33 @@ make the CMOS clock.
 
 Every figure below comes from the schematic (kit transistors, kit capacitors
 and resistors, estimated wire loads), simulated in ngspice by the sign-off run
-of `make test` at the corner named. The ring core is not drawn yet, so the
+of `make test` (`signoff run signoff/robustringclock.toml`) at the corner
+named. The ring core is not drawn yet, so the
 rows that the specification sets on the extracted core (tuning and duty) are
 judged here on the schematic only.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| tune_low, lowest frequency over vtune 0.3 to 1.0 V | at most 7.0 MHz | 6.09 | 6.16 | 6.57 | met on the schematic |
+| tune_high, highest frequency over vtune 0.3 to 1.0 V | at least 9.0 MHz | 11.73 | 11.86 | 12.59 | met on the schematic |
+| frequency at nominal controls | 7.0 to 9.0 MHz | 8.48 | | | met |
+| supply_pushing, 1.08 to 1.32 V | at most 3 % | 0.83 | 0.80 | 1.44 | met |
+| temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 5.46 | | | met |
+| power at 8.0 MHz (vtune trimmed to 0.694 V) | at most 36 uW (stretch 20) | 16.7 | | | met, stretch met |
+| clock_swing, share of vdd | at least 90 % | 100.3 | 100.3 | 100.0 | met |
+| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 50.14 | 50.36 | 49.76 | met on the schematic |
+| duty_mismatch, 20 samples | 45 to 55 % | 46.19 to 53.72 | | | met on the schematic |
+| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 11.4 | 9.3 | 21.1 | missed at fast_hot |
+| phase_margin of the replica loop | at least 55 degrees | 79.6 | 98.7 | 75.4 | met |
+| replica_regulation (own row), vrep at 1.08 and 1.32 V | 0.29 to 0.31 V | 0.299 to 0.301 | 0.299 to 0.301 | 0.298 to 0.302 | met |
+| stage_headroom (own row), output stage Vsd at 1.08 V | at least 0.15 V | 0.43 | 0.41 | 0.36 | met |
+| model_agreement, kvco_ratio (stretch) | at most 3 %, below 2 | | | | not built |
+| area of the drawn core | reported | | | | not drawn |
+
+The bench's cascoded ibias sink has an output impedance of 2.1 GOhm at
+typical, 3.5 GOhm at slow_cold and 0.80 GOhm at fast_hot at 1 uA (own row
+reference_sink_impedance, at least 100 MOhm, from
+`signoff sim signoff/robustringclock.toml sink_impedance` at each corner).
 
 The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
 passives wcs) and fast_hot (ff, 1.32 V, 105 C, passives bcs). Where a row is
