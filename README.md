@@ -27,9 +27,9 @@ make the CMOS clock.
 Every figure below comes from the schematic (kit transistors, kit capacitors
 and resistors, estimated wire loads), simulated in ngspice by the sign-off run
 of `make test` (`signoff run signoff/robustringclock.toml`) at the corner
-named. The ring core is not drawn yet, so the
-rows that the specification sets on the extracted core (tuning and duty) are
-judged here on the schematic only.
+named. The ring core is not drawn yet, so the rows that the specification
+sets on the extracted core (tuning and duty) are judged here on the schematic
+only.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -51,8 +51,7 @@ judged here on the schematic only.
 
 The bench's cascoded ibias sink has an output impedance of 2.1 GOhm at
 typical, 3.5 GOhm at slow_cold and 0.80 GOhm at fast_hot at 1 uA (own row
-reference_sink_impedance, at least 100 MOhm, from
-`signoff sim signoff/robustringclock.toml sink_impedance` at each corner).
+reference_sink_impedance, at least 100 MOhm, in the same sign-off run).
 
 The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
 passives wcs) and fast_hot (ff, 1.32 V, 105 C, passives bcs). Where a row is
