@@ -15,9 +15,12 @@ rvb vb_src vb 10k
 ven en_src 0 {vdd}
 ren en_src en 1k
 
-xenable vdd 0 en pbias ena ena_n clk_en enable_control
-xptat vdd 0 clk_en ena_n pbias pbias_t bias_ptat
-xota vdd 0 clk_en ena_n pbias vref vrep nbias_ota bias_ota
+* phase on vdd keeps both latches transparent, since there is no clock buffer
+* the amplifier's run comes from en here, because the timer nodes, charged
+* to vdd with no dc path, leave the operating point unsolved
+xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
+xptat vdd 0 present ena_n pbias pbias_t bias_ptat
+xota vdd 0 ena_n en 0 pbias vref vrep nbias_ota bias_ota
 
 * loop broken between the output stage and the loads,
 * with series voltage and shunt current injection
@@ -87,18 +90,52 @@ end
 * first crossing of -180 degrees
 let k = 0
 let foundg = 0
+let k180 = n
 while k < n-1
   if foundg = 0
     if tdeg[k] > -180
       if tdeg[k+1] <= -180
         let x = (tdeg[k]+180)/(tdeg[k]-tdeg[k+1])
-        let gm180 = -(tdb[k] + x*(tdb[k+1]-tdb[k]))
+        let g180 = tdb[k] + x*(tdb[k+1]-tdb[k])
+        let k180 = k+1
         let foundg = 1
       end
     end
   end
   let k = k + 1
 end
+
+* the margin is taken from the largest loop gain at or beyond the crossing,
+* so that a resonance above it is not missed; with no crossing up to 1 GHz,
+* from the largest gain above the unity-gain frequency, which bounds it from
+* below over the swept band
+let kfrom = k180
+let gmax = -1000
+if foundg = 1
+  let gmax = g180
+end
+if foundg = 0
+  if found = 1
+    let kfrom = n-1
+  end
+  let k = 0
+  while k < n
+    if kfrom = n-1
+      if f[k] > fc
+        let kfrom = k
+      end
+    end
+    let k = k + 1
+  end
+end
+let k = kfrom
+while k < n
+  if tdb[k] > gmax
+    let gmax = tdb[k]
+  end
+  let k = k + 1
+end
+let gm = -gmax
 
 * a loop gain that is not positive at dc is positive feedback and gets no margin
 if dc_sign <= 0
@@ -110,8 +147,11 @@ if found = 1
   let ugf = fc/1e3
   echo "phase_margin_deg = $&pm"
   echo "ugf_khz = $&ugf"
-  if foundg = 1
-    echo "gain_margin_db = $&gm180"
+  if foundg = 0
+    echo "phase does not reach -180 degrees up to 1 GHz"
+  end
+  if kfrom < n
+    echo "gain_margin_db = $&gm"
   end
 else
   echo "no unity-gain crossing found"

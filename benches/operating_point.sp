@@ -4,14 +4,15 @@ RobustRingClock operating point: bias levels at the corner and k of f = k / (2 p
 .include benches/ibias_sink.spice
 .include benches/harness.spice
 
-vdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 20n 0 21n {vdd})
-vref vref_src 0 0.3
-vtune vtune_src 0 0.65
-vb vb_src 0 1.0
+* every run starts with all sources at zero and enables after their ramp,
+* because the operating point of the disabled latches does not converge at
+* every corner
+vdd vdd 0 pwl(0 0 0.1u {vdd})
+ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vref vref_src 0 pwl(0 0 0.1u 0.3)
+vtune vtune_src 0 pwl(0 0 0.1u 0.65)
+vb vb_src 0 pwl(0 0 0.1u 1.0)
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
-
-.ic v(xh.ibias)=0.62 v(xh.xdut.pbias_t)=0.62 v(xh.xdut.nbias)=0.73
 
 .control
 save v(clk) v(vdd) v(xh.ibias) v(xh.xdut.pbias_t) v(xh.xdut.nbias) v(xh.xdut.vrep)
@@ -20,10 +21,10 @@ save v(clk) v(vdd) v(xh.ibias) v(xh.xdut.pbias_t) v(xh.xdut.nbias) v(xh.xdut.vre
 + @n.xh.xdut.xcore.x1.xtc1.nsg13_lv_pmos[ids] @n.xh.xdut.xcore.x1.xtp1.nsg13_lv_pmos[ids]
 
 * levels averaged over whole cycles of the settled ring
-tran 0.5n 4u
-let vmid = 0.5*v(vdd)[0]
-meas tran tr1 when v(clk)=vmid rise=1 td=2u
-meas tran tr11 when v(clk)=vmid rise=11 td=2u
+tran 0.5n 5.5u
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tr1 when v(clk)=vmid rise=1 td=3.5u
+meas tran tr11 when v(clk)=vmid rise=11 td=3.5u
 let f1 = 10/(tr11 - tr1)
 meas tran pbias avg v(xh.ibias) from=tr1 to=tr11
 meas tran pbias_t avg v(xh.xdut.pbias_t) from=tr1 to=tr11
@@ -42,7 +43,7 @@ meas tran unit_ptat avg @n.xh.xdut.xcore.x1.xtp1.nsg13_lv_pmos[ids] from=tr1 to=
 let cell_current = 3*(abs(unit_const) + abs(unit_ptat))
 let tail_vsd = vdds - cs_max
 let ota_tail_vsd = ota_vdds - ota_tail
-let stage_vsd = v(vdd)[0] - nbias
+let stage_vsd = v(vdd)[length(v(vdd))-1] - nbias
 let load_r = 0.3/cell_current
 let cell_ua = 1e6*cell_current
 let f1_mhz = 1e-6*f1
@@ -67,10 +68,10 @@ set load_ohm = $&load_r
 foreach node 1p 1n 2p 2n 3p 3n 4p 4n
   alter c.xh.xdut.xcore.cw$node = 30f
 end
-tran 0.5n 4u
-let vmid = 0.5*v(vdd)[0]
-meas tran tr1 when v(clk)=vmid rise=1 td=2u
-meas tran tr11 when v(clk)=vmid rise=11 td=2u
+tran 0.5n 5.5u
+let vmid = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tr1 when v(clk)=vmid rise=1 td=3.5u
+meas tran tr11 when v(clk)=vmid rise=11 td=3.5u
 let f2 = 10/(tr11 - tr1)
 let added = 20e-15
 let k = 2*pi*$load_ohm*added/(1/f2 - 1/$first_freq)

@@ -1,62 +1,108 @@
-RobustRingClock startup: cycles from enable and from a supply ramp to a settled full-swing clock
+RobustRingClock startup: cycles and clean clk from enable, from a supply ramp and through an en fall
 .include cells/ring_core.spice
 .include cells/robustringclock.spice
 .include benches/ibias_sink.spice
 .include benches/harness.spice
 
-* ramp=0: en edge at 100 ns on a steady supply; ramp=1: 5 us supply ramp with en tied high
-.param ramp=0 enable_at=100n
-vdd vdd 0 pwl(0 {vdd*(1-ramp)} 5u {vdd})
-ven en_src 0 pwl(0 0 {ramp > 0.5 ? 4.999u : enable_at} {ramp*vdd*0.9998} {ramp > 0.5 ? 5u : enable_at+1n} {vdd})
+* ramp=0: vdd rises in 0.1 us with en low, en edge at 0.5 us
+* ramp=1: 5 us supply ramp with en tied high
+* every run starts from zero supply, whose operating point is trivial, so the
+* en edge meets the disabled state as the circuit reaches it
+.param ramp=0
+vdd vdd 0 pwl(0 0 {ramp > 0.5 ? 5u : 0.1u} {vdd})
+ven en_src 0 pwl(0 0 {ramp > 0.5 ? 4.999u : 0.5u} {ramp*vdd*0.9998} {ramp > 0.5 ? 5u : 0.501u} {vdd})
 vref vref_src 0 0.3
 vtune vtune_src 0 0.65
 vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 
-* no .ic here: every node starts from the disabled state or from zero supply
 .option method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn) i(v.xh.vmeas)
+save v(xh.ibias) v(xh.xdut.pbias_t) v(xh.xdut.nbias) v(xh.xdut.vrep) v(xh.xdut.xota.out) v(xh.xdut.xota.vdds) v(xh.xdut.xen.det)
 
-* enable edge at 100 ns
+* enable edge
 foreach vt 0.3 0.65
   alter vtune dc=$vt
-  tran 0.5n 8u
+  tran 0.5n 6u
   wrdata startup_enable_$vt v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 end
 
+* bias nodes 10 ns before en, against their parked values: pbias, pbias_t,
+* nbias and det on vss, the amplifier output on its open switched supply
+meas tran pbias_parked find v(xh.ibias) at=0.49u
+meas tran pbias_t_parked find v(xh.xdut.pbias_t) at=0.49u
+meas tran nbias_parked find v(xh.xdut.nbias) at=0.49u
+meas tran vrep_parked find v(xh.xdut.vrep) at=0.49u
+meas tran det_parked find v(xh.xdut.xen.det) at=0.49u
+meas tran out_parked find v(xh.xdut.xota.out) at=0.49u
+meas tran out_supply find v(xh.xdut.xota.vdds) at=0.49u
+let out_from_supply = out_parked - out_supply
+echo "parked_pbias_v = $&pbias_parked"
+echo "parked_pbias_t_v = $&pbias_t_parked"
+echo "parked_nbias_v = $&nbias_parked"
+echo "parked_vrep_v = $&vrep_parked"
+echo "parked_det_v = $&det_parked"
+echo "parked_ota_out_from_supply_v = $&out_from_supply"
+
+* en fall 10 ns after a clk rising edge, in the same deck: the edge is the
+* first one 4 us after en in the run above (vtune 0.65 V), and this run
+* repeats that run exactly up to the fall
+let vfinal = v(vdd)[length(v(vdd))-1]
+let vmid = 0.5*vfinal
+meas tran edge when v(clk)=vmid rise=1 td=4.5u
+let fall_at = edge + 10n
+let fall_end = fall_at + 1n
+let stop_at = fall_at + 0.5u
+set vhigh = "$&vfinal"
+set fall_at = "$&fall_at"
+set fall_end = "$&fall_end"
+set stop_at = "$&stop_at"
+alter @ven[pwl] = [ 0 0 0.5u 0 0.501u $vhigh $fall_at $vhigh $fall_end 0 ]
+tran 0.5n $stop_at
+wrdata startup_enfall_0.65 v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
+
 * supply current with en held low, from a transient since a failed
 * operating point would silently become one
-alterparam enable_at=1
-reset
+alter @ven[pwl] = [ 0 0 2u 0 ]
 tran 1n 2u
 meas tran idle avg i(v.xh.vmeas) from=1u to=2u
 let disabled_ua = 1e6*idle
 echo "disabled_ua = $&disabled_ua"
 
-* en high with no reference current: clk must stay low
-alterparam enable_at=100n
-reset
+* en high with no reference current, then with vref at 0 V: clk stays low
+alter @ven[pwl] = [ 0 0 0.5u 0 0.501u $vhigh ]
 alter @i.xh.xsink.iref[dc] = 0
 alter @i.xh.xsink.ibc[dc] = 0
-tran 1n 3u
-meas tran clkpeak max v(clk) from=1u to=3u
+tran 1n 4u
+meas tran clk_no_ibias max v(clk) from=0.5u to=4u
 meas tran noref avg i(v.xh.vmeas) from=2u to=3u
 let noref_ua = 1e6*noref
-echo "clk_noref_v = $&clkpeak"
 echo "noref_supply_ua = $&noref_ua"
+echo "clk_no_ibias_v = $&clk_no_ibias"
+set clk_no_ibias = "$&clk_no_ibias"
 alter @i.xh.xsink.iref[dc] = 1u
 alter @i.xh.xsink.ibc[dc] = 1u
+alter vref dc=0
+tran 1n 4u
+meas tran clk_no_vref max v(clk) from=0.5u to=4u
+alter vref dc=0.3
+echo "clk_no_vref_v = $&clk_no_vref"
+let clk_noref = $clk_no_ibias
+if clk_no_vref > clk_noref
+  let clk_noref = clk_no_vref
+end
+echo "clk_noref_v = $&clk_noref"
 
 * 5 us supply ramp with en tied high
 alterparam ramp=1
 reset
 foreach vt 0.3 0.65
   alter vtune dc=$vt
-  tran 0.5n 13u
+  tran 0.5n 9u
   wrdata startup_ramp_$vt v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 end
 .endc

@@ -1,5 +1,5 @@
 * differential to single-ended clock buffer
-.subckt clock_buffer vdd vss ena_n pbias inp inn clk_en clk
+.subckt clock_buffer vdd vss ena_n pbias inp inn clk_en clk_en_n out clk
 
 * tail supply switch, about 4 mV drop at 2 uA, close to the ring core switch
 xsw vsw ena_n vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -35,14 +35,20 @@ xup out pm vdd vdd sg13_lv_pmos w=0.3u l=1.5u
 * 17 fF on na delays the pull-down as much as pm delays the pull-up
 xcd na vss cap_cmim w=3.37u l=3.37u
 
-* holds out high, so clk low, while clk_en is low
-* minimum size is enough against at most 2 uA from xdn
-xhold out clk_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+* keeps out high while clk_en is low and the amplifier is off
+* weak, so that a running amplifier still shows the ring's phase on out,
+* which enable_control needs to release clk only in a low phase
+xhold out clk_en vdd vdd sg13_lv_pmos w=0.15u l=20u
 
 * output inverter, small to keep out light
 * threshold below mid-rail, where the out edges of both mirrors meet
 xin clk out vss vss sg13_lv_nmos w=0.15u l=0.13u
-xip clk out vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+xip clk out vgate vdd sg13_lv_pmos w=0.2u l=0.13u
+
+* clk gate, the inverter becomes a nor with clk_en_n
+* the series device is wide, so the rising edge barely slows
+xgp vgate clk_en_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgn clk clk_en_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * estimated wire loads
 cwna na vss 1f

@@ -1,33 +1,130 @@
-* enable buffers and reference-present detector
-.subckt enable_control vdd vss en pbias ena ena_n clk_en
+* enable latch, reference-present detector, settling timers and clk_en latch
+.subckt enable_control vdd vss en pbias vref phase ena ena_n present run run_n clk_en clk_en_n
+
+* phase is the clock buffer's output node, high while clk is low
+xphn phase_n phase vss vss sg13_lv_nmos w=0.15u l=0.13u
+xphp phase_n phase vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* en latch, transparent while phase is high or clk_en is low
+* every block stays on until clk has fallen, so an en fall in a high phase
+* lets that pulse finish; with clk_en low clk is held anyway, which also
+* settles a latch that powers up in the enabled state
+xle1 le phase_n lea vss sg13_lv_nmos w=0.15u l=0.13u
+xle2 lea clk_en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xle3 le phase_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xle4 le clk_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xle5 le_n le vss vss sg13_lv_nmos w=0.15u l=0.13u
+xle6 le_n le vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+xe1 ea en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xe2 enl_n le_n ea vdd sg13_lv_pmos w=0.3u l=0.13u
+xe3 enl_n le eb vss sg13_lv_nmos w=0.15u l=0.13u
+xe4 eb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xe5 ec enl vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xe6 enl_n le ec vdd sg13_lv_pmos w=0.15u l=0.13u
+xe7 enl_n le_n ed vss sg13_lv_nmos w=0.15u l=0.13u
+xe8 ed enl vss vss sg13_lv_nmos w=0.15u l=0.13u
+xe9 enl enl_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xe10 enl enl_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * en buffers, about 2 ns into 300 fF of switch gates at ss
-xbn ena_n en vss vss sg13_lv_nmos w=1u l=0.13u
-xbp ena_n en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbn ena_n enl vss vss sg13_lv_nmos w=1u l=0.13u
+xbp ena_n enl vdd vdd sg13_lv_pmos w=2u l=0.13u
 xan ena ena_n vss vss sg13_lv_nmos w=1u l=0.13u
 xap ena ena_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* one tail unit, source switched
+* ibias detector, one tail unit against the leaker
 xsw vsd ena_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xdu det pbias vsd vsd sg13_lv_pmos w=0.5u l=4u
 
-* leaker, 30 to 120 nA, mirrored from a long pmos that is also its branch switch
+* leaker, two mirrored units of 50 to 77 nA, slow_cold to fast_hot, from a
+* long pmos that is also its branch switch
 * a leaker with its gate on vdd would need about 300 um of channel,
 * and at ff hot its gate current alone holds det near 0.4 V
+* with ibias absent, pbias still charges from vss through the input diode
+* after enable, and the unit sees that current fall roughly as 1/t; against
+* one unit it outlasted both timers at fast_hot and clk gave a pulse
 xbr lg ena_n vdd vdd sg13_lv_pmos w=0.15u l=100u
 xbd lg lg vss vss sg13_lv_nmos w=0.15u l=4u
 xlk det lg vss vss sg13_lv_nmos w=0.15u l=4u
+xlk2 det lg vss vss sg13_lv_nmos w=0.15u l=4u
+
+* pbias pull-up while det is low
+* with ibias absent pbias would creep up for microseconds, every pbias unit
+* conducting below threshold; 0.1 to 0.2 uA, well below the reference, so an
+* ibias that arrives after en still raises det, and behind a short switch to
+* keep det light
+xpu pu ena_n vsd vsd sg13_lv_pmos w=0.15u l=30u
+xps pbias det pu vsd sg13_lv_pmos w=0.15u l=0.5u
 
 * clears det while disabled
 xrs det ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* det inverter, long to limit crowbar while det slews
-xdn detn det vss vss sg13_lv_nmos w=0.15u l=1u
-xdp detn det vdd vdd sg13_lv_pmos w=0.15u l=1u
+* vref detector
+* equal pmos pair, vref against vss, with a 1:100 mirror on the vss side,
+* so vnone rises once vref is below about 4.6 n kT/q (0.12 to 0.2 V)
+* the ratio sets the threshold rather than a device threshold, which moves
+* the current of one device by four decades over the corners
+xvt vt ena_n vdd vdd sg13_lv_pmos w=0.15u l=100u
+xva vnone vref vt vt sg13_lv_pmos w=1u l=1u
+xvb vdm vss vt vt sg13_lv_pmos w=1u l=1u
+xvd vdm vdm vss vss sg13_lv_nmos w=2u l=1u
+xvo vnone vdm vss vss sg13_lv_nmos w=0.15u l=7.5u
 
-* clk_en = ena and det
-xcn1 clk_en detn vss vss sg13_lv_nmos w=0.3u l=0.13u
-xcn2 clk_en ena_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-xcp1 cpm ena_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xcp2 clk_en detn cpm vdd sg13_lv_pmos w=0.6u l=0.13u
+* vnone swings only up to vt, so it drives an nmos against a leaker-sized load
+xvl vok ena_n vdd vdd sg13_lv_pmos w=0.15u l=100u
+xvi vok vnone vss vss sg13_lv_nmos w=1u l=0.5u
+xvc vok ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* present = det and vok, long devices against crowbar while det slews
+xnd1 present_n det vdd vdd sg13_lv_pmos w=0.15u l=1u
+xnd2 present_n vok vdd vdd sg13_lv_pmos w=0.15u l=1u
+xnd3 present_n det nd vss sg13_lv_nmos w=0.15u l=1u
+xnd4 nd vok vss vss sg13_lv_nmos w=0.15u l=1u
+xpr1 present present_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpr2 present present_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* loop timer, a leaker-sized current into a capacitor from the reference present
+* it holds the replica loop off until pbias, which starts from vss, has settled
+* not a pbias unit, because its overdrive while pbias settles made the timer
+* run fastest at fast_hot, where pbias settles slowest
+* 0.6 to 0.9 us, fast_hot to slow_cold
+* a held timer draws its source current through the reset device; a switch
+* in series with the long source moved its channel charge onto the capacitor
+* and nearly doubled the timer lengths
+xt1 t1 ena_n vsd vsd sg13_lv_pmos w=0.15u l=100u
+xk1 t1 vss cap_cmim w=6.8u l=6.8u
+xr1 t1 present_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq1n run_n t1 vss vss sg13_lv_nmos w=0.15u l=1u
+xq1p run_n t1 vdd vdd sg13_lv_pmos w=0.15u l=1u
+xq2n run run_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq2p run run_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* clock timer, from the loop's release until nbias and the ring have settled
+* 0.9 to 1.35 us; with four-device ring loads nbias overshoots after the
+* release and needs about 1 us at fast_hot to come back within 2 %
+xt2 t2 ena_n vsd vsd sg13_lv_pmos w=0.15u l=100u
+xk2 t2 vss cap_cmim w=8u l=8u
+xr2 t2 run_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq3n go_n t2 vss vss sg13_lv_nmos w=0.15u l=1u
+xq3p go_n t2 vdd vdd sg13_lv_pmos w=0.15u l=1u
+xq4n go go_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq4p go go_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* clk_en latch, set only while phase is high, cleared at once when go falls
+* go falls at an en fall only after the en latch has, so while clk is low;
+* a lost reference stops clk at once
+xc1 ca go vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xc2 cl_n phase_n ca vdd sg13_lv_pmos w=0.3u l=0.13u
+xc3 cl_n phase cb vss sg13_lv_nmos w=0.15u l=0.13u
+xc4 cb go vss vss sg13_lv_nmos w=0.15u l=0.13u
+xc5 cc clk_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xc6 cl_n phase cc vdd sg13_lv_pmos w=0.15u l=0.13u
+xc7 cl_n phase_n cd vss sg13_lv_nmos w=0.15u l=0.13u
+xc8 cd clk_en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xcr cl_n go vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xc9 clk_en cl_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xc10 clk_en cl_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xc11 clk_en_n clk_en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xc12 clk_en_n clk_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends enable_control

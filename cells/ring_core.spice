@@ -18,10 +18,13 @@ xdp2 pbias_t pbias_t vdds vdds sg13_lv_pmos w=0.5u l=4u
 * ring, one crossed connection
 * varactor lengths staggered, so that the c-v steps of cells 1 and 3 sit
 * about 0.15 V above those of cells 2 and 4 and the tuning curve is wider
-x1 vdds vss outn outp r1p r1n pbias pbias_t nbias vtune vb delay_cell wvar=54u lvar=0.2u
-x2 vdds vss r1p r1n r2p r2n pbias pbias_t nbias vtune vb delay_cell wvar=22u lvar=0.5u
-x3 vdds vss r2p r2n r3p r3n pbias pbias_t nbias vtune vb delay_cell wvar=54u lvar=0.2u
-x4 vdds vss r3p r3n outp outn pbias pbias_t nbias vtune vb delay_cell wvar=22u lvar=0.5u
+* widths sized on the extracted core, whose devices lack the gate charge
+* that pre_layout=1 adds for the schematic (about 30 % of a 0.2 um gate),
+* so the schematic alone runs about 15 % slow
+x1 vdds vss outn outp r1p r1n pbias pbias_t nbias vtune vb delay_cell wvar=78u lvar=0.2u ngvar=2
+x2 vdds vss r1p r1n r2p r2n pbias pbias_t nbias vtune vb delay_cell wvar=32u lvar=0.5u ngvar=1
+x3 vdds vss r2p r2n r3p r3n pbias pbias_t nbias vtune vb delay_cell wvar=78u lvar=0.2u ngvar=2
+x4 vdds vss r3p r3n outp outn pbias pbias_t nbias vtune vb delay_cell wvar=32u lvar=0.5u ngvar=1
 
 * start-up imbalance, 6 fF on one output of the first cell
 xcs r1p vss cap_cmim w=2u l=2u
@@ -31,17 +34,5 @@ xrep vdds vss pbias pbias_t nbias vrep replica_cell
 * decoupling
 xcdt vtune vss cap_cmim w=26u l=26u
 xcdb vb vss cap_cmim w=26u l=26u
-
-* estimated wire loads
-cw1p r1p vss 10f
-cw1n r1n vss 10f
-cw2p r2p vss 10f
-cw2n r2n vss 10f
-cw3p r3p vss 10f
-cw3n r3n vss 10f
-cw4p outp vss 10f
-cw4n outn vss 10f
-cwrep vrep vss 5f
-cwnb nbias vss 20f
 
 .ends ring_core

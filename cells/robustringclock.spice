@@ -1,14 +1,14 @@
 * RobustRingClock top level
 .subckt robustringclock vdd vss en ibias vref vtune vb clk
 
-xen vdd vss en ibias ena ena_n clk_en enable_control
+xen vdd vss en ibias vref phase ena ena_n present run run_n clk_en clk_en_n enable_control
 
-* the ptat loop's start kick and the amplifier's output release wait for the
-* reference-present signal, so that without a reference neither block runs
-xptat vdd vss clk_en ena_n ibias pbias_t bias_ptat
-xota vdd vss clk_en ena_n ibias vref vrep nbias bias_ota
+* the ptat loop's start kick waits for the reference-present signal, so that
+* without a reference it does not run
+xptat vdd vss present ena_n ibias pbias_t bias_ptat
+xota vdd vss ena_n run run_n ibias vref vrep nbias bias_ota
 xcore vdd vss ena_n ibias pbias_t nbias vtune vb ringp ringn vrep ring_core
-xbuf vdd vss ena_n ibias ringp ringn clk_en clk clock_buffer
+xbuf vdd vss ena_n ibias ringp ringn clk_en clk_en_n phase clk clock_buffer
 
 * estimated wire loads between blocks
 cwb ibias vss 20f
@@ -17,4 +17,5 @@ cwp ringp vss 5f
 cwn ringn vss 5f
 cwe ena vss 10f
 cwen ena_n vss 10f
+cwph phase vss 2f
 .ends robustringclock

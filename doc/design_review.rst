@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and
 a second reading of the plan and the specification added two cases (DR13 and
-DR14). Each case below was worked through the plan at its worst corner. The
-last column names the bench, row or test of this project that covers it.
+DR14). The first circuit was then reviewed from its netlists, sign-off logs
+and waveforms, and the changed plan read once more, which gave DR15 to DR24.
+Each case below was worked through at its worst corner. The last column
+names the bench, row or test of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +136,99 @@ last column names the bench, row or test of this project that covers it.
        largest span. The sign-off run gives 4.9, 5.5 and 3.7 % there at
        typical (schematic), so the ends are not overcompensated.
      - temperature_span row
+   * - DR15
+     - After en the clock ran 50 to 55 % above its settled frequency for
+       about eight cycles at every corner, with a 40 ns runt as its first
+       cycle, because pbias starts from vss and over-drives every tail and
+       the replica, and the loop drove nbias to 0.97 V against 0.73 V.
+     - breaks a mode (enable), blocks startup at fast_hot
+     - The replica loop is held (amplifier output on its supply, nbias on
+       vss) until a loop timer has run, and clk is held low until a clock
+       timer has run after it. clk is released and removed by a latch that
+       is transparent only while the clock buffer wants clk low. The
+       startup_overshoot and startup_short_pulse rows are met at typical
+       and slow_cold and missed at fast_hot, where nbias still overshoots
+       after the loop's release, and the startup row is missed at
+       slow_cold (both listed in signoff/pending).
+     - own rows startup_overshoot and startup_short_pulse at every corner;
+       startup row
+   * - DR16
+     - The replica loop had 6.0 dB of gain margin at slow_cold, with the
+       phase through -180 degrees near 10 MHz.
+     - costs margin
+     - A zero near 2.5 MHz from the 75 um nulling resistor and the
+       self-cascoded mirror's pole near 10 MHz (its 8 um lower devices) sat
+       inside the Miller loop. The lower devices are now 3 um long and the
+       resistor 45 um, which gives 13.3 to 13.9 dB.
+     - own row gain_margin at every corner (loop bench)
+   * - DR17
+     - The power-down bounds were judged by a script of the project's own,
+       and 2.3 to 4.9 uA flowed with en high and no reference.
+     - costs trust
+     - The bounds are own rows of the sign-off configuration and the script
+       is gone. Most of the current flowed backwards through the held
+       amplifier's vrep input device; a switch on run now opens that path,
+       the PTAT loop is held while no reference is present, and a weak
+       pull-up lifts pbias to the switched supply while the ibias detector
+       sees no current. What remains is bounded at 1.0 uA.
+     - own rows disabled_ua, clk_noref_v and noref_supply_ua at every corner
+   * - DR18
+     - Duty over the 20 mismatch samples spread from 46.19 to 53.72 %, 1.2
+       points from the limit on the schematic.
+     - costs margin on duty_mismatch
+     - Each load is now two series pairs of 0.15/3 um units in parallel,
+       because the kit's width draw on a single 0.15 um unit set most of the
+       ring's part of the spread. The clock buffer was kept, since every
+       resizing tried widened its part (see the note on the duty spread).
+     - duty_mismatch row; ``make duty-spread`` (200 samples, table in
+       doc/duty_spread.md)
+   * - DR19
+     - The startup bench's operating point converged only through
+       ngspice's transient fallback, so the state at the en edge was not
+       known.
+     - costs trust
+     - The startup bench prints the bias nodes 10 ns before en, and every
+       one sits at its parked level. The other benches now start with every
+       source at zero and reach their operating point directly at every
+       corner, which the new latches had made necessary. The startup bench
+       still reaches its first operating point through the transient
+       fallback at slow_cold, with every node at its parked level before en.
+     - startup bench (parked levels printed before en)
+   * - DR20
+     - A park of nbias held while en is low needs the reference to flow,
+       above the disabled bound, and applied at the en edge it meets pbias
+       rising from vss.
+     - blocks disabled_ua or startup_overshoot
+     - No park while en is low. nbias is held on vss after en until the
+       loop timer releases the loop, and the held cycles count in the
+       startup row.
+     - own rows disabled_ua and startup_overshoot
+   * - DR21
+     - A park that sits above the loads' need at some corner would hold vrep
+       below vref at slow_cold.
+     - blocks replica_regulation if the park stays
+     - The park is vss, below the need at every corner and crossing, so the
+       loop only trims upward.
+     - replica_regulation row; crossings run
+   * - DR22
+     - The ring leaves balance at two to three times its settled frequency,
+       so its first clk pulse is a runt even with exact bias.
+     - breaks startup_overshoot
+     - clk is held through the first ring cycles by the clock timer.
+     - own row startup_short_pulse
+   * - DR23
+     - With vref at 0 V and ibias present, clk ran at 14.2 MHz (typical)
+       with a 61 % duty, because the detector saw only ibias.
+     - breaks a mode (reference absent)
+     - The detector also requires vref above about 0.15 V (a ratioed PMOS
+       pair), and its ibias leaker has two units, so that the charging of
+       pbias at enable without a reference no longer looks like a present
+       reference.
+     - own row clk_noref_v (ibias absent, and vref at 0 V)
+   * - DR24
+     - An en fall 10 ns after a clk rising edge left a pulse of about 15 ns.
+     - breaks a mode (disable)
+     - en is latched while clk is high, so every block stays on until clk
+       has fallen, and clk_en changes only while clk is low.
+     - own row startup_short_pulse, with an en fall 10 ns after a clk rising
+       edge found in the same run

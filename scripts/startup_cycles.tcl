@@ -5,6 +5,10 @@
 # after which every cycle swings from below 10 % to above 90 % of vdd and the
 # ring's differential amplitude stays within 10 % of its final value.  A run
 # with fewer than ten such cycles gives no count.
+#
+# The same waveforms, and the en fall run, give the cleanness figures: the
+# largest clk cycle frequency above the settled one, in %, and the shortest
+# clk high pulse as a share of the settled period, in %.
 
 namespace eval startup {
     variable low_share 0.1
@@ -12,6 +16,7 @@ namespace eval startup {
     variable amplitude_tolerance 0.1
     variable clean_cycles_needed 10
     variable ramp_threshold 1.08
+    variable settled_cycles 10
 }
 
 # columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
@@ -160,6 +165,94 @@ proc startup::count {rows kind} {
     return [expr {($finish - $start) / $settled_period}]
 }
 
+# clk high pulses as {rise fall} pairs; a pulse still high at the end of the
+# run is left out, since the run, not the circuit, cut it
+proc startup::pulses {rows} {
+    set final_vdd [lindex [lindex $rows end] 3]
+    set level [expr {0.5 * $final_vdd}]
+    set pulses {}
+    set rise {}
+    set previous {}
+    foreach row $rows {
+        lassign $row time clk
+        if {$previous ne {}} {
+            lassign $previous last_time last_clk
+            if {$last_clk < $level && $clk >= $level} {
+                set rise [expr {$last_time + ($level - $last_clk) / ($clk - $last_clk) * ($time - $last_time)}]
+            } elseif {$last_clk >= $level && $clk < $level && $rise ne {}} {
+                set fall [expr {$last_time + ($level - $last_clk) / ($clk - $last_clk) * ($time - $last_time)}]
+                lappend pulses [list $rise $fall]
+                set rise {}
+            }
+        }
+        set previous $row
+    }
+    return $pulses
+}
+
+# settled period: mean of the last ten cycles, or of the last ten before en
+# falls in an en fall run
+proc startup::settled_period {rises} {
+    variable settled_cycles
+    if {[llength $rises] < $settled_cycles + 1} {
+        error "only [llength $rises] clk rising edges, too few for a settled period"
+    }
+    set last [lindex $rises end]
+    set first [lindex $rises end-$settled_cycles]
+    return [expr {($last - $first) / double($settled_cycles)}]
+}
+
+# returns {overshoot_pct short_pulse_pct}
+proc startup::cleanness {rows kind} {
+    set pulses [pulses $rows]
+    set rises {}
+    foreach pulse $pulses {
+        lappend rises [lindex $pulse 0]
+    }
+    if {$kind eq "enfall"} {
+        set final [lindex $rows end]
+        if {[lindex $final 1] > 0.1 * [lindex $final 3]} {
+            error "clk is not low at the end of the en fall run"
+        }
+        set level [expr {0.5 * [lindex $final 3]}]
+        set fall_time {}
+        set previous {}
+        foreach row $rows {
+            if {$previous ne {} && [lindex $previous 2] >= $level && [lindex $row 2] < $level} {
+                set fall_time [lindex $row 0]
+                break
+            }
+            set previous $row
+        }
+        if {$fall_time eq {}} {
+            error "no en fall found"
+        }
+        set before {}
+        foreach rise $rises {
+            if {$rise < $fall_time} {
+                lappend before $rise
+            }
+        }
+        set period [settled_period $before]
+    } elseif {$kind eq "enable" || $kind eq "ramp"} {
+        set period [settled_period $rises]
+    } else {
+        error "unknown run kind '$kind'"
+    }
+
+    set overshoot -100.0
+    for {set k 1} {$k < [llength $rises]} {incr k} {
+        set cycle [expr {[lindex $rises $k] - [lindex $rises [expr {$k - 1}]]}]
+        set overshoot [expr {max($overshoot, 100.0 * ($period / $cycle - 1.0))}]
+    }
+    set shortest 1e9
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        set shortest [expr {min($shortest, 100.0 * ($fall - $rise) / $period)}]
+    }
+    return [list $overshoot $shortest]
+}
+
 proc startup::main {directory} {
     set files [lsort [glob -nocomplain -directory $directory startup_*]]
     if {[llength $files] == 0} {
@@ -167,23 +260,43 @@ proc startup::main {directory} {
         return 1
     }
     set failures 0
+    set kinds {}
     foreach path $files {
         set name [file tail $path]
-        if {[string match startup_enable_* $name]} {
-            set kind enable
-        } elseif {[string match startup_ramp_* $name]} {
-            set kind ramp
-        } else {
+        if {![regexp {^startup_(enable|ramp|enfall)_} $name -> kind]} {
             puts "$name: unknown run kind"
             incr failures
             continue
         }
-        if {[catch {count [read_table $path] $kind} result]} {
-            puts "$name: no count ($result)"
+        lappend kinds $kind
+        if {[catch {read_table $path} rows]} {
+            puts "$name: $rows"
+            incr failures
+            continue
+        }
+        if {$kind ne "enfall"} {
+            if {[catch {count $rows $kind} result]} {
+                puts "$name: no count ($result)"
+                incr failures
+            } else {
+                puts "$name: [format %.2f $result] cycles"
+                puts "cycles = [format %.3f $result]"
+            }
+        }
+        if {[catch {cleanness $rows $kind} result]} {
+            puts "$name: no cleanness figures ($result)"
             incr failures
         } else {
-            puts "$name: [format %.2f $result] cycles"
-            puts "cycles = [format %.3f $result]"
+            lassign $result overshoot shortest
+            puts "$name: fastest cycle [format %.1f $overshoot] % above settled, shortest pulse [format %.1f $shortest] % of the settled period"
+            puts "overshoot_pct = [format %.3f $overshoot]"
+            puts "short_pulse_pct = [format %.3f $shortest]"
+        }
+    }
+    foreach kind {enable ramp enfall} {
+        if {$kind ni $kinds} {
+            puts "startup: no $kind run in $directory"
+            incr failures
         }
     }
     return [expr {$failures > 0}]

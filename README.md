@@ -70,35 +70,42 @@ failure met so far has a short note in doc/notes/.
 | Command | What it does |
 |---|---|
 | `make run` | the whole oscillator at the typical corner: frequency and duty (clock bench), then power with vtune trimmed to 8.0 MHz (power bench) |
-| `make test` | what CI runs: the unit tests of the project's own measurements, `signoff run` on each configuration in signoff/, the power-down bounds, then signoff/pending and the wall time |
+| `make test` | what CI runs: the drawn core (`make layout`), the unit tests of the project's own measurements, the own layout rules on the core, `signoff run` on each configuration in signoff/, then signoff/pending and the wall time |
+| `make layout` | draws the ring core with Magic into build/gds/ring_core.gds |
+| `make rules` | the own check of LU.b and the wide-metal spacing on the drawn core |
+| `make layout-png` | the picture of the drawn core in doc/ring_core_layout.png |
+| `make crossings` | each block's shortest bench at the six corner crossings, outside CI, into doc/crossings.rst |
+| `make duty-spread` | the duty cycle over 200 mismatch samples at typical, outside CI, into doc/duty_spread.md |
 
 `make test` needs the `signoff` command, the project's sign-off tool, which
 is installed on the design machine and in CI. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending, and `make test` accepts it while the specification
-is being built. It also needs ngspice, Tcl (tclsh with tcltest) and the IHP
-SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian where
-they are missing and then runs `make test`.
+is being built. It also needs ngspice, Magic, Tcl (tclsh with tcltest), a
+Python with KLayout's `klayout` module (`$PYTHON_EXE`) and the IHP SG13G2 kit
+under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
+`klayout` module from PyPI where they are missing, and then runs `make test`.
 
 ## Pins
 
 | Pin | Direction | Nominal | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.20 V (1.08 to 1.32 V), 0 V | the only supply |
-| en | input | CMOS, active high | low turns every branch off and holds clk low |
+| en | input | CMOS, active high | asynchronous, low turns every branch off and holds clk low once clk has fallen, so a high phase always finishes |
 | ibias | input | 1.0 uA sunk by the PMU | gate and drain of the input diode |
 | vref | input | 0.30 V | swing reference, draws no DC current |
 | vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
 | vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
-| clk | output | CMOS, 8 MHz | low while en is low or the reference is absent |
+| clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and for 0.9 to 1.4 us after enable while bias and ring settle, and it starts and stops only in a low phase |
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the top level robustringclock |
+| layout/ | Magic Tcl drawing of ring_core, the own rule script, the KLayout script of the layout picture |
 | benches/ | ngspice decks, the harness and the bench's reference sink |
-| scripts/ | Tcl measurements run by benches (start-up count, power trim search) |
-| signoff/ | the sign-off configuration, the locked limits' copy, pending |
-| tests/ | tcltest tests of the measurements and the power-down check |
-| doc/ | design review, operating point, design notes |
+| scripts/ | Tcl measurements run by benches (start-up count, power trim search), the crossings and duty-spread configurations and the crossings table writer |
+| signoff/ | the sign-off configurations (whole oscillator, drawn core), the locked limits' copies, pending |
+| tests/ | tcltest tests of the measurements and scripts, rule-check cases in tests/cases, planted faults in tests/faults |
+| doc/ | design review, operating point, ring core layout, crossings and duty-spread tables, design notes |
