@@ -18,4 +18,8 @@ cwn ringn vss 5f
 cwe ena vss 10f
 cwen ena_n vss 10f
 cwph phase vss 2f
+
+* en pin wire; without it one mismatch sample of the duty_spread bench stalled
+* ngspice's timestep on this gate-only node when the latches switched
+cwin en vss 5f
 .ends robustringclock
