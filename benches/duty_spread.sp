@@ -4,30 +4,37 @@ RobustRingClock duty spread: ring duty and clock buffer edge skew at nominal con
 .include benches/ibias_sink.spice
 .include benches/harness.spice
 
-* every run starts with all sources at zero and enables after their ramp,
-* because the operating point of the disabled latches does not converge at
-* every corner
-vdd vdd 0 pwl(0 0 0.1u {vdd})
-ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
-vref vref_src 0 pwl(0 0 0.1u 0.3)
-vtune vtune_src 0 pwl(0 0 0.1u 0.65)
-vb vb_src 0 pwl(0 0 0.1u 1.0)
+* enabled from the start: the operating point is solved with en high, clk_en
+* set and the ring's output and second stage held off balance, so that the
+* ring runs at once on settled bias lines; 0.8 us to settle, then room for
+* nine ring cycles at 5.9 MHz
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+vref vref_src 0 0.3
+vtune vtune_src 0 0.65
+vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
+.ic v(xh.xdut.clk_en)=1.0 v(xh.xdut.ringp)=0.3 v(xh.xdut.ringn)=0
++ v(xh.xdut.xcore.r2p)=0.3 v(xh.xdut.xcore.r2n)=0
 
-.option method=gear reltol=1e-4
+* 10 GOhm from every node to ground, because at slow_cold the enabled
+* operating point failed without it (nodes between two off devices see almost
+* no conductance there) and at 1 TOhm in one of 27 supply and temperature
+* points; 0.1 nA at 1 V against the 50 nA of the smallest branch
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
 save v(clk) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
-tran 0.5n 5u
+tran 0.5n 2.5u
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 let ring = v(xh.xdut.ringp) - v(xh.xdut.ringn)
 
-* eight whole cycles of the ring's differential output from 3.5 us
-meas tran rr1 when ring=0 rise=1 td=3.5u
+* eight whole cycles of the ring's differential output from 0.8 us
+meas tran rr1 when ring=0 rise=1 td=0.8u
 meas tran rf1 when ring=0 fall=1 td=rr1
-meas tran rr8 when ring=0 rise=8 td=3.5u
+meas tran rr8 when ring=0 rise=8 td=0.8u
 meas tran rf8 when ring=0 fall=1 td=rr8
-meas tran rr9 when ring=0 rise=9 td=3.5u
+meas tran rr9 when ring=0 rise=9 td=0.8u
 let period = (rr9 - rr1)/8
 
 * clk follows ringp, so each clk edge is the first one after its ring edge

@@ -4,27 +4,48 @@ RobustRingClock supply: frequency pushing from 1.08 to 1.32 V
 .include benches/ibias_sink.spice
 .include benches/harness.spice
 
-* every run starts with all sources at zero and enables after their ramp,
-* because the operating point of the disabled latches does not converge at
-* every corner
-vdd vdd 0 pwl(0 0 0.1u {vdd})
-ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
-vref vref_src 0 pwl(0 0 0.1u 0.3)
-vtune vtune_src 0 pwl(0 0 0.1u 0.65)
-vb vb_src 0 pwl(0 0 0.1u 1.0)
+* enabled from the start: the operating point is solved with en high, clk_en
+* set and the ring's output and second stage held off balance, so that the
+* ring runs at once on settled bias lines; start-up from en is the startup
+* bench's
+* each supply point settles for 0.8 us and then has room for eleven rising
+* edges at 6.5 MHz, about 0.8 times the typical figure
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+vref vref_src 0 0.3
+vtune vtune_src 0 0.65
+vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
+.ic v(xh.xdut.clk_en)=1.0 v(xh.xdut.ringp)=0.3 v(xh.xdut.ringn)=0
++ v(xh.xdut.xcore.r2p)=0.3 v(xh.xdut.xcore.r2n)=0
 
-.option method=gear reltol=1e-4
+* 10 GOhm from every node to ground, because at slow_cold the enabled
+* operating point failed without it (nodes between two off devices see almost
+* no conductance there) and at 1 TOhm in one of 27 supply and temperature
+* points; 0.1 nA at 1 V against the 50 nA of the smallest branch
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
 save v(clk) v(vdd)
+set failed = 0
 foreach vs 1.20 1.08 1.32
-  alter @vdd[pwl] = [ 0 0 0.1u $vs ]
-  alter @ven[pwl] = [ 0 0 0.2u 0 0.201u $vs ]
-  tran 0.5n 5.5u
+  alter vdd dc=$vs
+  alter ven dc=$vs
+  tran 0.5n 2.5u
   let vmid = 0.5*v(vdd)[length(v(vdd))-1]
-  meas tran tr1 when v(clk)=vmid rise=1 td=3.5u
-  meas tran tr11 when v(clk)=vmid rise=11 td=3.5u
+  * a measurement that fails leaves its preset, which fails the window check
+  let tr1 = 0
+  let tr11 = 1
+  meas tran tr1 when v(clk)=vmid rise=1 td=0.8u
+  meas tran tr11 when v(clk)=vmid rise=11 td=0.8u
+  let tend = time[length(time)-1]
+  if tend < 2.49u
+    echo "vdd $vs V: the run stopped at $&tend s"
+    set failed = 1
+  end
+  if tr11 > 2.5u
+    set failed = 1
+  end
   let freq = 10e-6/(tr11 - tr1)
   echo "vdd $vs V: $&freq MHz"
   if $vs = 1.20
@@ -39,7 +60,11 @@ foreach vs 1.20 1.08 1.32
     set fmax = $&freq
   end
 end
-let pushing = 100*($fmax - $fmin)/$fnom
-echo "pushing_pct = $&pushing"
+if $failed = 0
+  let pushing = 100*($fmax - $fmin)/$fnom
+  echo "pushing_pct = $&pushing"
+else
+  echo "a run stopped before its end, so no pushing is printed"
+end
 .endc
 .end

@@ -38,7 +38,13 @@ xcd na vss cap_cmim w=3.37u l=3.37u
 * keeps out high while clk_en is low and the amplifier is off
 * weak, so that a running amplifier still shows the ring's phase on out,
 * which enable_control needs to release clk only in a low phase
-xhold out clk_en vdd vdd sg13_lv_pmos w=0.15u l=20u
+* a long device with its gate on vss, then a short switch at out: a long
+* device switched on its own gate dumped its channel charge (about 20 fF of
+* gate) onto out at clk_en's rise and kicked out 0.3 V above vdd; with the
+* long device at out and the switch at vdd, its channel loaded out while
+* running and moved the duty by 4.4 points
+xhl hold vss vdd vdd sg13_lv_pmos w=0.15u l=20u
+xhs out clk_en hold vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * output inverter, small to keep out light
 * threshold below mid-rail, where the out edges of both mirrors meet

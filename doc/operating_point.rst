@@ -1,8 +1,12 @@
 Operating point
 ===============
 
-The levels below replace the plan's headroom estimates. They come from the
-operating_point bench on the schematic (``signoff sim
+The levels below are those of the first circuit, before its loads became
+four-unit strings, its varactors were sized on the extracted core and its
+enable logic was added. The operating_point bench no longer runs on the
+drawn core, whose inner nodes and wire loads it probes, so they have not been
+measured again (listed in signoff/pending). They replaced the plan's headroom
+estimates and come from the operating_point bench on the schematic (``signoff sim
 signoff/robustringclock.toml operating_point --corner CORNER --samples 0``),
 run once at each corner at nominal controls (vtune 0.65 V, vb 1.00 V, vref
 0.30 V, ibias 1.0 uA). Every level is averaged over ten whole cycles of the

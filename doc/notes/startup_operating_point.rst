@@ -18,22 +18,11 @@ The other transistor benches started on a steady supply, with initial
 conditions near the typical operating point on pbias, pbias_t and nbias. With
 the latches in place their operating point stopped converging at slow_cold:
 the sweep bench ended with "Transient op failed, timestep too small", with or
-without the initial conditions. These benches (clock, sweep, supply,
-temperature, power, operating_point and duty_spread) now start with every
-source at zero and have no initial conditions. vdd, vref, vtune and vb rise
-in 0.1 us and en rises at 0.2 us. The supply bench sets each supply level in
-the vdd ramp. Note that the zero-supply start alone is not enough: with vref,
-vtune and vb already up at t = 0, the operating point at slow_cold still
-needed the transient fallback, while with every source at zero it converges
-directly.
-
-Each measurement window opens at 3.5 us, 3.3 us after en. By then the hold
-has ended at every corner and the clock is within 0.3 % of its settled
-frequency, which the en-edge runs of the startup bench reached 2.7 us
-(slow_cold), 2.8 us (typical) and 3.1 us (fast_hot) after en. The runs stop
-at 6.2 us where vtune reaches 1.0 V (clock, sweep, temperature), so that
-eleven rising edges fit down to about 4.5 MHz, at 5.5 us at nominal vtune
-(supply, power, operating_point) and at 5.0 us for duty_spread.
+without the initial conditions. They then started from zero supply like this
+bench and opened their windows at 3.5 us, after the hold had ended at every
+corner, which made the sign-off run about 45 minutes long. They have since
+moved to an operating point solved enabled, with the clk_en latch and two
+ring stages given initial conditions (note on the enabled operating point).
 
 The bench prints the bias nodes 10 ns before en. The startup runs gave the
 values below (schematic blocks with the extracted core, ``signoff sim``
