@@ -4,38 +4,29 @@ RobustRingClock clock: frequency at nominal controls, duty and swing over vtune
 .include benches/ibias_sink.spice
 .include benches/harness.spice
 
-* enabled from the start: the operating point is solved with en high, clk_en
-* set and the ring's output and second stage held off balance, so that the
-* ring runs at once on settled bias lines; start-up from en is the startup
-* bench's. With the output alone held, the operating point failed in 8 of
-* 20 mismatch samples
+* enabled from the start (benches/enabled_state.spice)
 * one transient, vtune held at 0.65, 0.3 and 1.0 V in turn; each point
-* settles (0.8 us for the first, 0.3 us after a step, about 15 time
-* constants of the 10 kOhm source into the vtune node) and then has room for
-* eleven rising edges at 6.1, 8.5 and 4.6 MHz, about 0.75 times the
-* typical figures
+* settles first (0.8 us at the start, 0.3 us after the step to 0.3 V and
+* 0.7 us after the step to 1.0 V, where the ring needs about four cycles) and
+* then has room for eleven rising edges at 6.1, 8.5 and 4.6 MHz, about 0.75
+* times the typical figures
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 vref vref_src 0 0.3
 vtune vtune_src 0 pwl(0 0.65 2.6u 0.65 2.61u 0.3 4.2u 0.3 4.21u 1.0)
 vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
-.ic v(xh.xdut.clk_en)=1.0 v(xh.xdut.ringp)=0.3 v(xh.xdut.ringn)=0
-+ v(xh.xdut.xcore.r2p)=0.3 v(xh.xdut.xcore.r2n)=0
+.include benches/enabled_state.spice
 
-* 10 GOhm from every node to ground, because at slow_cold the enabled
-* operating point failed without it (nodes between two off devices see almost
-* no conductance there) and at 1 TOhm in one of 27 supply and temperature
-* points; 0.1 nA at 1 V against the 50 nA of the smallest branch
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4
 
 .control
 save v(clk) v(vdd) v(xh.xdut.ringp)
-tran 0.5n 6.9u
+tran 0.5n 7.3u
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 compose vts values 0.65 0.3 1.0
-compose starts values 0.8e-6 2.9e-6 4.5e-6
-compose ends values 2.6e-6 4.2e-6 6.9e-6
+compose starts values 0.8e-6 2.9e-6 4.9e-6
+compose ends values 2.6e-6 4.2e-6 7.3e-6
 let k = 0
 while k < 3
   let vt = vts[k]

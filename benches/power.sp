@@ -5,10 +5,7 @@ RobustRingClock power: supply current over whole cycles at one vtune
 .include benches/harness.spice
 
 .param vtune_set=0.65
-* enabled from the start: the operating point is solved with en high, clk_en
-* set and the ring's output and second stage held off balance, so that the
-* ring runs at once on settled bias lines; start-up from en is the startup
-* bench's
+* enabled from the start (benches/enabled_state.spice)
 * 0.8 us to settle, then room for eleven rising edges at 6.5 MHz
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -16,14 +13,9 @@ vref vref_src 0 0.3
 vtune vtune_src 0 {vtune_set}
 vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
-.ic v(xh.xdut.clk_en)=1.0 v(xh.xdut.ringp)=0.3 v(xh.xdut.ringn)=0
-+ v(xh.xdut.xcore.r2p)=0.3 v(xh.xdut.xcore.r2n)=0
+.include benches/enabled_state.spice
 
-* 10 GOhm from every node to ground, because at slow_cold the enabled
-* operating point failed without it (nodes between two off devices see almost
-* no conductance there) and at 1 TOhm in one of 27 supply and temperature
-* points; 0.1 nA at 1 V against the 50 nA of the smallest branch
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4
 
 .control
 save v(clk) v(vdd) i(v.xh.vmeas)

@@ -96,7 +96,7 @@ under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 | vref | input | 0.30 V | swing reference, draws no DC current |
 | vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
 | vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
-| clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and for 0.9 to 1.4 us after enable while bias and ring settle, and it starts and stops only in a low phase |
+| clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and after enable until bias and ring have settled (first rising edge 1.3 us after en at fast_hot, 1.6 us at typical, 2.1 us at slow_cold), and it starts and stops only in a low phase |
 
 ## Layout of the repository
 
