@@ -180,6 +180,9 @@ names the bench, row or test of this project that covers it.
        because the kit's width draw on a single 0.15 um unit set most of the
        ring's part of the spread. The clock buffer was kept, since every
        resizing tried widened its part (see the note on the duty spread).
+       With the extracted core, 200 samples give a sigma of 1.12 points
+       (ring 0.67, buffer 0.93) and the sign-off run's 20 samples 47.61 to
+       52.21 %, 2.6 points inside the limits.
      - duty_mismatch row; ``make duty-spread`` (200 samples, table in
        doc/duty_spread.md)
    * - DR19

@@ -58,6 +58,18 @@ kept as it was.
      - 1.26
 
 These runs were made by hand on the first circuit's typical schematic with
-the duty_spread deck, and are not part of the repository. The spread of the
-present design over 200 samples is given by ``make duty-spread``
-(doc/duty_spread.md), and the 20-sample row by the sign-off run.
+the duty_spread deck, and are not part of the repository.
+
+Present design
+--------------
+
+``make duty-spread`` ran the duty_spread bench over 200 mismatch samples at
+typical, vtune 0.65 V, with the extracted ring core and the other blocks as
+schematics (doc/duty_spread.md). The clk duty spread from 47.03 to 53.03 %
+with a sigma of 1.12 points, the ring part 0.67 and the clock buffer part
+0.93. The buffer now sets most of the spread, and the extracted core's ring
+part stays close to the 0.58 of the schematic.
+
+The sign-off run's 20 samples give 47.61 to 52.21 % over vtune 0.3, 0.65 and
+1.0 V, 2.6 points inside the limits. Over 200 samples the tails come within
+2.0 points of them.
