@@ -146,10 +146,11 @@ names the bench, row or test of this project that covers it.
        vss) until a loop timer has run, and clk is held low until a clock
        timer has run after it. clk is released and removed by a latch that
        is transparent only while the clock buffer wants clk low. The
-       startup_overshoot and startup_short_pulse rows are met at typical
-       and slow_cold and missed at fast_hot, where nbias still overshoots
-       after the loop's release, and the startup row is missed at
-       slow_cold (both listed in signoff/pending).
+       startup_overshoot row is met at every corner (16.1 % at fast_hot).
+       startup_short_pulse is met at typical and slow_cold and missed at
+       fast_hot (39.8 %), where nbias still overshoots after the loop's
+       release, and the startup row is missed at slow_cold (both listed in
+       signoff/pending).
      - own rows startup_overshoot and startup_short_pulse at every corner;
        startup row
    * - DR16
@@ -181,8 +182,8 @@ names the bench, row or test of this project that covers it.
        ring's part of the spread. The clock buffer was kept, since every
        resizing tried widened its part (see the note on the duty spread).
        With the extracted core, 200 samples give a sigma of 1.12 points
-       (ring 0.67, buffer 0.93) and the sign-off run's 20 samples 47.61 to
-       52.21 %, 2.6 points inside the limits.
+       (ring 0.67, buffer 0.93) and the sign-off run's 20 samples 47.60 to
+       51.98 %, 2.6 points inside the limits.
      - duty_mismatch row; ``make duty-spread`` (200 samples, table in
        doc/duty_spread.md)
    * - DR19

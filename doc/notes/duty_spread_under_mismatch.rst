@@ -70,6 +70,6 @@ with a sigma of 1.12 points, the ring part 0.67 and the clock buffer part
 0.93. The buffer now sets most of the spread, and the extracted core's ring
 part stays close to the 0.58 of the schematic.
 
-The sign-off run's 20 samples give 47.61 to 52.21 % over vtune 0.3, 0.65 and
+The sign-off run's 20 samples give 47.60 to 51.98 % over vtune 0.3, 0.65 and
 1.0 V, 2.6 points inside the limits. Over 200 samples the tails come within
 2.0 points of them.

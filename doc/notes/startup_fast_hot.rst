@@ -151,3 +151,11 @@ not at fast_hot, and every cycle it adds at slow_cold counts against the
 startup row there. Timers that spread 1.5 times over the corners cannot meet
 both rows. The next step is to cut the overshoot at its cause in the loop, or
 to end the hold when nbias has stopped moving.
+
+Later the clock buffer's hold device was split into a long device at vdd and
+a short switch at the output, because the channel charge of the single long
+device kicked the buffer output above vdd at clk_en's rise (note on the hold
+device). That kick had also shortened the first pulses after the hold. The
+sign-off run then gives, at fast_hot, startup_overshoot 16.1 % (met) and
+startup_short_pulse 39.8 % (en edge at vtune 0.3 V), while the startup row
+stays at 22.8 cycles at slow_cold.

@@ -24,46 +24,70 @@ make the CMOS clock.
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, kit capacitors
-and resistors, estimated wire loads), simulated in ngspice by the sign-off run
-of `make test` (`signoff run signoff/robustringclock.toml`) at the corner
-named. The ring core is not drawn yet, so the rows that the specification
-sets on the extracted core (tuning and duty) are judged here on the schematic
-only.
+The figures below come from one CI run of `make test` on a clean clone, which
+ran `signoff run` on both configurations in ngspice at the corner named. In
+signoff/robustringclock.toml the ring core is its extracted layout (Magic,
+with wiring capacitance) and every other block its schematic (kit devices,
+junction areas and estimated wire loads), called "schematic blocks with the
+extracted core" below. signoff/ring_core.toml judges the tuning rows on the
+extracted core alone and gives the same figures.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| tune_low, lowest frequency over vtune 0.3 to 1.0 V | at most 7.0 MHz | 6.09 | 6.16 | 6.57 | met on the schematic |
-| tune_high, highest frequency over vtune 0.3 to 1.0 V | at least 9.0 MHz | 11.73 | 11.86 | 12.59 | met on the schematic |
-| frequency at nominal controls | 7.0 to 9.0 MHz | 8.48 | | | met |
-| supply_pushing, 1.08 to 1.32 V | at most 3 % | 0.83 | 0.80 | 1.44 | met |
-| temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 5.46 | | | met |
-| power at 8.0 MHz (vtune trimmed to 0.694 V) | at most 36 uW (stretch 20) | 16.7 | | | met, stretch met |
-| clock_swing, share of vdd | at least 90 % | 100.3 | 100.3 | 100.0 | met |
-| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 50.14 | 50.36 | 49.76 | met on the schematic |
-| duty_mismatch, 20 samples | 45 to 55 % | 46.19 to 53.72 | | | met on the schematic |
-| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 11.4 | 9.3 | 21.1 | missed at fast_hot |
-| phase_margin of the replica loop | at least 55 degrees | 79.6 | 98.7 | 75.4 | met |
-| replica_regulation (own row), vrep at 1.08 and 1.32 V | 0.29 to 0.31 V | 0.299 to 0.301 | 0.299 to 0.301 | 0.298 to 0.302 | met |
-| stage_headroom (own row), output stage Vsd at 1.08 V | at least 0.15 V | 0.43 | 0.41 | 0.36 | met |
-| model_agreement, kvco_ratio (stretch) | at most 3 %, below 2 | | | | not built |
-| area of the drawn core | reported | | | | not drawn |
+| tune_low, lowest frequency over vtune 0.3 to 1.0 V | at most 7.0 MHz | 5.18 | 5.32 | 5.51 | met, extracted core |
+| tune_high, highest frequency over vtune 0.3 to 1.0 V | at least 9.0 MHz | 10.05 | 10.38 | 10.54 | met, extracted core |
+| frequency at nominal controls (vtune 0.65 V) | 7.0 to 9.0 MHz | 8.17 | | | met |
+| supply_pushing, 1.08 to 1.32 V | at most 3 % | 1.05 | 1.08 | 1.34 | met |
+| temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 18.8 | | | missed (listed) |
+| power at 8.0 MHz (vtune trimmed to 0.658 V) | at most 36 uW (stretch 20) | 16.98 | | | met, stretch met |
+| clock_swing, share of vdd | at least 90 % | 100.2 | 100.3 | 100.0 | met |
+| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.83 | 50.27 | 49.19 | met |
+| duty_mismatch, 20 samples at typical | 45 to 55 % | 47.60 to 51.98 | | | met |
+| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 16.9 | 22.8 | 18.6 | missed at slow_cold (listed) |
+| phase_margin of the replica loop | at least 55 degrees | 57.5 | 65.5 | 63.3 | met |
+| model_agreement, kvco_ratio (stretch) | at most 3 %, below 2 | | | | not built (listed) |
+| area of the drawn ring core | reported | 2763.1 um2 | | | |
 
-The bench's cascoded ibias sink has an output impedance of 2.1 GOhm at
-typical, 3.5 GOhm at slow_cold and 0.80 GOhm at fast_hot at 1 uA (own row
-reference_sink_impedance, at least 100 MOhm, in the same sign-off run).
+All figures are from schematic blocks with the extracted core, except the
+tuning rows, which both configurations take from the extracted core. The
+frequency row is judged at typical only, as the specification sets the
+untrimmed centre there. The own rows of the configuration give the figures
+below.
+
+| Own row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| replica_regulation, vrep at 1.08 and 1.32 V | 0.29 to 0.31 V | 0.297 to 0.300 | 0.299 to 0.301 | 0.296 to 0.300 | met |
+| stage_headroom, output stage Vsd at 1.08 V | at least 0.15 V | 0.43 | 0.41 | 0.36 | met |
+| gain_margin of the replica loop | at least 10 dB | 15.2 | 20.2 | 13.4 | met |
+| startup_overshoot, fastest clk cycle above the settled frequency | at most 20 % | 0.5 | 0.1 | 16.1 | met |
+| startup_short_pulse, shortest clk pulse as a share of the settled period | at least 40 % | 49.5 | 50.2 | 39.8 | missed at fast_hot (listed) |
+| disabled_ua, supply current with en low | at most 0.5 uA | 0.011 | 0.004 | 0.170 | met |
+| clk_noref_v, highest clk with ibias absent or vref at 0 V | at most 0.1 V | 0.0002 | 0.0000 | 0.0003 | met |
+| noref_supply_ua, supply current with en high and ibias absent | at most 1.0 uA | 0.37 | 0.31 | 0.79 | met |
+| reference_sink_impedance, the bench's ibias sink at 1 uA | at least 100 MOhm | 2086 | 3456 | 801 | met |
+
+signoff/ring_core.toml also shows zero DRC errors in the kit's KLayout deck,
+an LVS match by netgen and the planted layout fault (the vtune port label
+moved onto vb) caught by LVS. The own rule script finds no LU.b or wide-metal
+spacing violation on the drawn core. signoff/ring_core.toml ends in SIGNOFF
+PASS, and signoff/robustringclock.toml in SIGNOFF OPEN, since each of its
+failing items is listed in signoff/pending. The CI run took 22.6 minutes on
+8 cores.
 
 The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
 passives wcs) and fast_hot (ff, 1.32 V, 105 C, passives bcs). Where a row is
 run at several controls or supplies, the worst figure is given.
 
-The startup row is missed at fast_hot and stands in signoff/pending, with the
-attempts made so far. The list also holds every part of the specification that
-is not built yet: the drawn and extracted ring core, the Verilog-A model and
-its bench, the planted faults and the run at the remaining corner crossings.
-The operating point of the three corners and the measured k of
-f = k / (2 pi R C) are given in doc/operating_point.rst, and each design
-failure met so far has a short note in doc/notes/.
+Every miss stands in signoff/pending with its best figure and the attempts
+made, together with the parts not built yet (the Verilog-A model and its
+bench, the two planted circuit faults and the datasheet) and the misses at
+the corner crossings. `make crossings` (doc/crossings.rst) was run once,
+before the clock buffer's hold device was split and the benches were moved
+to an enabled operating point, and `make duty-spread` (doc/duty_spread.md)
+once with the present design: 200 samples give a clk duty of 47.03 to
+53.03 % with a sigma of 1.12 points. Each design failure met so far has a
+short note in doc/notes/, and the design review's cases are answered in
+doc/design_review.rst.
 
 ## Use
 
