@@ -81,11 +81,11 @@ run at several controls or supplies, the worst figure is given.
 Every miss stands in signoff/pending with its best figure and the attempts
 made, together with the parts not built yet (the Verilog-A model and its
 bench, the two planted circuit faults and the datasheet) and the misses at
-the corner crossings. `make crossings` (doc/crossings.rst) was run once,
-before the clock buffer's hold device was split and the benches were moved
-to an enabled operating point, and `make duty-spread` (doc/duty_spread.md)
-once with the present design: 200 samples give a clk duty of 47.03 to
-53.03 % with a sigma of 1.12 points. Each design failure met so far has a
+the corner crossings. `make crossings` (doc/crossings.rst) and `make
+duty-spread` (doc/duty_spread.md) were run with the present design. At the
+crossings 17 of 96 rows are not met, four of them the frequency row, which
+the specification sets at typical only. The 200 duty samples give a clk duty
+of 47.03 to 53.03 % with a sigma of 1.12 points. Each design failure met so far has a
 short note in doc/notes/, and the design review's cases are answered in
 doc/design_review.rst.
 
