@@ -1,0 +1,28 @@
+RobustRingClock model: staircase of vtune, vb and vdd for the model's tuning law
+.include cells/robustringclock.spice
+.include benches/ibias_sink.spice
+.include benches/harness.spice
+
+* the model bench writes its staircase into the vdd, vtune and vb sources
+* and the run's length into tran; en stays at the corner's supply
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+vref vref_src 0 0.3
+vtune vtune_src 0 0.65
+vb vb_src 0 1.0
+xh vdd 0 en_src vref_src vtune_src vb_src clk harness
+.include benches/enabled_state.spice
+
+.option method=gear reltol=1e-4
+
+.control
+save v(clk)
+* 1 ns steps at most; with 2 ns, ngspice now and then accepted a wrong
+* point in which the reference detector's high-impedance nodes went 0.2 to
+* 0.6 V below vss, and clk stopped for 1.6 us while the timers ran again
+tran 1n 1u
+set wr_singlescale
+set wr_vecnames
+wrdata staircase.txt v(clk)
+.endc
+.end
