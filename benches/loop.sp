@@ -65,6 +65,9 @@ let tloop = (tv*ti-1)/(tv+ti+2)
 let tdb = db(tloop)
 let tdeg = 180/pi*cph(tloop)
 let f = real(frequency)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain tdb tdeg
 let n = length(tdb)
 let dc_gain_db = tdb[0]
 let dc_sign = real(tloop[0])
