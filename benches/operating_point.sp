@@ -1,4 +1,4 @@
-RobustRingClock operating point: bias levels at the corner and k of f = k / (2 pi R C)
+RobustRingClock operating point: bias levels at the corner, on the schematic core
 .include cells/ring_core.spice
 .include cells/robustringclock.spice
 .include benches/ibias_sink.spice
@@ -44,7 +44,6 @@ let cell_current = 3*(abs(unit_const) + abs(unit_ptat))
 let tail_vsd = vdds - cs_max
 let ota_tail_vsd = ota_vdds - ota_tail
 let stage_vsd = v(vdd)[length(v(vdd))-1] - nbias
-let load_r = 0.3/cell_current
 let cell_ua = 1e6*cell_current
 let f1_mhz = 1e-6*f1
 echo "pbias_v = $&pbias"
@@ -60,23 +59,5 @@ echo "ring_high_v = $&ring_high"
 echo "ring_low_v = $&ring_low"
 echo "cell_current_ua = $&cell_ua"
 echo "freq_mhz = $&f1_mhz"
-set first_freq = $&f1
-set load_ohm = $&load_r
-
-* k from the slope of period against added node capacitance:
-* 1/f = 2 pi R (C + dC) / k, so k = 2 pi R dC / (1/f2 - 1/f1)
-foreach node 1p 1n 2p 2n 3p 3n 4p 4n
-  alter c.xh.xdut.xcore.cw$node = 30f
-end
-tran 0.5n 5.5u
-let vmid = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran tr1 when v(clk)=vmid rise=1 td=3.5u
-meas tran tr11 when v(clk)=vmid rise=11 td=3.5u
-let f2 = 10/(tr11 - tr1)
-let added = 20e-15
-let k = 2*pi*$load_ohm*added/(1/f2 - 1/$first_freq)
-let node_ff = 1e15*k/(2*pi*$load_ohm*$first_freq)
-echo "k_factor = $&k"
-echo "node_capacitance_ff = $&node_ff"
 .endc
 .end

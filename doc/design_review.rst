@@ -99,8 +99,8 @@ names the bench, row or test of this project that covers it.
      - blocks startup
      - Bias nodes start from parked values (see bias_ota and bias_ptat), and
        the OTA has a start-up boost of four units for 1 to 2 us. The startup
-       row is still missed at fast_hot (see the note on start-up) and is
-       listed in signoff/pending.
+       row is still missed at slow_cold (22.8 cycles, see the notes on
+       start-up) and is listed in signoff/pending.
      - startup row at vtune 0.3 V at every corner
    * - DR11
      - The ring switches nearly fully, so f = k / (2 pi R C) with k above 1,
@@ -108,13 +108,14 @@ names the bench, row or test of this project that covers it.
      - blocks tune_low and frequency
      - k was measured from the first ring transient and the node capacitance
        resized.
-     - sweep and frequency rows; operating_point bench (k_factor)
+     - sweep and frequency rows; k from the first circuit's operating_point
+       bench (doc/operating_point.rst)
    * - DR12
      - A model bench re-running a 55-point grid takes about 14 minutes a
        corner.
      - costs the 30-minute aim
-     - The model bench is to be one staircase transient a corner (not built
-       yet, listed in signoff/pending).
+     - The model bench is one staircase transient of 22 us a corner (about
+       5.3 CPU minutes), with two vb and two supply points.
      - CI wall time printed by .ci/run
    * - DR13
      - At fast_hot and 1.08 V the loads need more gate voltage than the

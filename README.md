@@ -99,13 +99,20 @@ doc/design_review.rst.
 | `make rules` | the own check of LU.b and the wide-metal spacing on the drawn core |
 | `make layout-png` | the picture of the drawn core in doc/ring_core_layout.png |
 | `make crossings` | each block's shortest bench at the six corner crossings, outside CI, into doc/crossings.rst |
-| `make duty-spread` | the duty cycle over 200 mismatch samples at typical, outside CI, into doc/duty_spread.md |
+| `make duty-spread` | the duty cycle over 200 mismatch samples at typical, outside CI, into doc/duty_spread.md and doc/results/duty_spread.csv |
+| `make model` | compiles the Verilog-A model (model/robustringclock.va) with OpenVAF for ngspice; `make test` does it first |
+| `make model-record` | fits the model at typical with the model bench, then a 2 ms record with vb on a slow triangle and its spectrum, into doc/results/model_spectrum.csv |
+| `make sweep-vtune`, `make sweep-supply`, `make sweep-temperature` | frequency against vtune, supply or temperature at the three corners, outside CI, into doc/results/frequency_*.csv |
+| `make operating-point` | bias levels at the three corners on the schematic core (doc/operating_point.rst) |
+| `make current-budget`, `make jitter` | supply current of each block at typical, and the period-jitter estimate from .noise of the delay cell, for the datasheet |
+| `make plots` | the datasheet's plots in doc/plots/, from doc/results, a start-up run and the loop bench at each corner |
+| `make datasheet-table` | the datasheet's table of rows, from a CI run's values (`DATASHEET_RUN=folder`, default build/signoff) |
 
 `make test` needs the `signoff` command, the project's sign-off tool, which
 is installed on the design machine and in CI. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending, and `make test` accepts it while the specification
-is being built. It also needs ngspice, Magic, Tcl (tclsh with tcltest), a
+is being built. It also needs ngspice, Magic, OpenVAF, Tcl (tclsh with tcltest), a
 Python with KLayout's `klayout` module (`$PYTHON_EXE`) and the IHP SG13G2 kit
 under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 `klayout` module from PyPI where they are missing, and then runs `make test`.
@@ -129,7 +136,8 @@ under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 | cells/ | one hand-written SPICE subcircuit a block, the top level robustringclock |
 | layout/ | Magic Tcl drawing of ring_core, the own rule script, the KLayout script of the layout picture |
 | benches/ | ngspice decks, the harness and the bench's reference sink |
-| scripts/ | Tcl measurements run by benches (start-up count, power trim search), the crossings and duty-spread configurations and the crossings table writer |
+| model/ | the Verilog-A model, the model bench, its least-squares fit and its frequency measurement |
+| scripts/ | Tcl measurements run by benches (start-up count, power trim search, model record, jitter), the configurations and drivers of the runs outside CI (crossings, sweeps, duty spread, jitter, current budget, model record), the datasheet's table and plots |
 | signoff/ | the sign-off configurations (whole oscillator, drawn core), the locked limits' copies, pending |
 | tests/ | tcltest tests of the measurements and scripts, rule-check cases in tests/cases, planted faults in tests/faults |
-| doc/ | design review, operating point, ring core layout, crossings and duty-spread tables, design notes |
+| doc/ | datasheet, model, design review, operating point, ring core layout, crossings and duty-spread tables, design notes, plots (doc/plots) and the results of the runs outside CI (doc/results) |
