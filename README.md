@@ -41,11 +41,12 @@ extracted core alone and gives the same figures.
 | temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 18.8 | | | missed (listed) |
 | power at 8.0 MHz (vtune trimmed to 0.658 V) | at most 36 uW (stretch 20) | 16.98 | | | met, stretch met |
 | clock_swing, share of vdd | at least 90 % | 100.2 | 100.3 | 100.0 | met |
-| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.83 | 50.27 | 49.19 | met |
-| duty_mismatch, 20 samples at typical | 45 to 55 % | 47.60 to 51.98 | | | met |
+| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.76 | 50.28 | 49.23 | met |
+| duty_mismatch, 20 samples at typical | 45 to 55 % | 47.53 to 51.98 | | | met |
 | startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 16.9 | 22.8 | 18.6 | missed at slow_cold (listed) |
 | phase_margin of the replica loop | at least 55 degrees | 57.5 | 65.5 | 63.3 | met |
-| model_agreement, kvco_ratio (stretch) | at most 3 %, below 2 | | | | not built (listed) |
+| model_agreement, largest model frequency error at held-out vtune points | at most 3 % | 1.26 | 1.23 | 1.23 | met, model against schematic blocks with the extracted core |
+| kvco_ratio (stretch), largest over smallest tuning gain of the fitted law | below 2 | 6037 | 3334 | 62 | stretch missed, model |
 | area of the drawn ring core | reported | 2763.1 um2 | | | |
 
 All figures are from schematic blocks with the extracted core, except the
@@ -65,24 +66,40 @@ below.
 | clk_noref_v, highest clk with ibias absent or vref at 0 V | at most 0.1 V | 0.0002 | 0.0000 | 0.0003 | met |
 | noref_supply_ua, supply current with en high and ibias absent | at most 1.0 uA | 0.37 | 0.31 | 0.79 | met |
 | reference_sink_impedance, the bench's ibias sink at 1 uA | at least 100 MOhm | 2086 | 3456 | 801 | met |
+| vb_tuning, frequency moved by vb from 0.9 to 1.1 V at vtune 0.65 V (model bench) | at least 2 % | 9.96 | 6.59 | 8.25 | met |
 
 signoff/ring_core.toml also shows zero DRC errors in the kit's KLayout deck,
 an LVS match by netgen and the planted layout fault (the vtune port label
 moved onto vb) caught by LVS. The own rule script finds no LU.b or wide-metal
 spacing violation on the drawn core. signoff/ring_core.toml ends in SIGNOFF
 PASS, and signoff/robustringclock.toml in SIGNOFF OPEN, since each of its
-failing items is listed in signoff/pending. The CI run took 22.6 minutes on
-8 cores.
+failing items is listed in signoff/pending. Its two planted circuit faults
+are caught at every corner: the Miller capacitor of bias_ota returned to vref
+instead of vrep fails phase_margin, and the varactors' n-well tied to vdd
+instead of vb fails vb_tuning, a figure of the model bench. The CI run took
+23.0 minutes on 8 cores.
+
+The Verilog-A model (doc/model.rst) is a phase integrator whose tuning law
+is fitted at each corner by the model bench, from one staircase transient of
+the whole oscillator. It agrees with the transistors within 1.26 % at the
+vtune points that the fit did not use. kvco_ratio, a stretch row, is missed by
+far, because the varactors' step is narrow against the vtune range, the same
+cause as the temperature_span miss. The integrator's reference manual, with
+the plots and the current budget, is doc/datasheet.rst.
 
 The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
 passives wcs) and fast_hot (ff, 1.32 V, 105 C, passives bcs). Where a row is
 run at several controls or supplies, the worst figure is given.
 
 Every miss stands in signoff/pending with its best figure and the attempts
-made, together with the parts not built yet (the Verilog-A model and its
-bench, the two planted circuit faults and the datasheet) and the misses at
-the corner crossings. `make crossings` (doc/crossings.rst) and `make
-duty-spread` (doc/duty_spread.md) were run with the present design. At the
+made, together with the misses at the corner crossings and the wiring budget
+of the drawn core. `make crossings` (doc/crossings.rst) and `make
+duty-spread` (doc/duty_spread.md) were run with the present circuit, before
+the clock and sweep benches' windows were shortened from ten and eight
+cycles to five and four (the CI figures moved by at most 0.07 points of
+duty). The sweeps, the model record, the operating point, the current budget
+and the jitter estimate were run once with the present design, and their
+results are in doc/results and the datasheet. At the
 crossings 17 of 96 rows are not met, four of them the frequency row, which
 the specification sets at typical only. The 200 duty samples give a clk duty
 of 47.03 to 53.03 % with a sigma of 1.12 points. Each design failure met so far has a
