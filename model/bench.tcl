@@ -180,10 +180,14 @@ proc bench::run_deck {path} {
 proc bench::frequencies {record schedule} {
     variable least_edges
     lassign [measure::read_record $record v(clk)] times values
+    set edges {}
     set result {}
     foreach step $schedule {
-        set edges [measure::rising_edges $times $values [expr {0.5 * [dict get $step vdd]}]]
-        lappend result [measure::window_frequency $edges [dict get $step start] [dict get $step end] $least_edges]
+        set level [expr {0.5 * [dict get $step vdd]}]
+        if {![dict exists $edges $level]} {
+            dict set edges $level [measure::rising_edges $times $values $level]
+        }
+        lappend result [measure::window_frequency [dict get $edges $level] [dict get $step start] [dict get $step end] $least_edges]
     }
     return $result
 }

@@ -30,12 +30,12 @@ proc measure::read_columns {path names} {
         incr row_number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != [llength $names]} {
-            error "$path line $row_number has [llength $fields] fields"
+            error "$path line $row_number has [llength $fields] fields, not [llength $names]"
         }
         set index 0
         foreach field $fields {
             if {![is_number $field]} {
-                error "$path line $row_number holds '$field', not a number"
+                error "$path line $row_number: '$field' is not a number"
             }
             lset columns $index end+1 $field
             incr index
@@ -44,9 +44,10 @@ proc measure::read_columns {path names} {
     return $columns
 }
 
-# time and one vector of a wrdata file
-proc measure::read_record {path vector} {
-    lassign [read_columns $path [list time $vector]] times values
+# time and the given vectors of a wrdata file, a list each
+proc measure::read_record {path vectors} {
+    set columns [read_columns $path [list time {*}$vectors]]
+    set times [lindex $columns 0]
     set previous -1e99
     set row_number 1
     foreach time $times {
@@ -56,23 +57,46 @@ proc measure::read_record {path vector} {
         }
         set previous $time
     }
-    return [list $times $values]
+    return $columns
 }
 
-# times where the record rises through level
-proc measure::rising_edges {times values level} {
+# first index whose time is at or after t
+proc measure::first_index {times t} {
+    set low 0
+    set high [llength $times]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] < $t} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# times where the record rises through level, linear between samples; from
+# start on and at most count of them where these are given
+proc measure::rising_edges {times values level {start {}} {count {}}} {
     if {[llength $times] != [llength $values]} {
         error "times and values differ in length"
     }
     set edges {}
-    set time_before [lindex $times 0]
-    set value_before [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$value_before < $level && $value >= $level} {
-            lappend edges [expr {$time_before + ($level - $value_before) * ($time - $time_before) / ($value - $value_before)}]
+    set index 1
+    if {$start ne {}} {
+        set index [expr {max(1, [first_index $times $start])}]
+    }
+    set last [llength $times]
+    for {} {$index < $last && ($count eq {} || [llength $edges] < $count)} {incr index} {
+        set before [lindex $values [expr {$index - 1}]]
+        set after [lindex $values $index]
+        if {$before < $level && $after >= $level} {
+            set time_before [lindex $times [expr {$index - 1}]]
+            set edge [expr {$time_before + ($level - $before) * ([lindex $times $index] - $time_before) / ($after - $before)}]
+            if {$start eq {} || $edge >= $start} {
+                lappend edges $edge
+            }
         }
-        set time_before $time
-        set value_before $value
     }
     return $edges
 }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. model measure.tcl]
+
 namespace eval sweep {
     variable config scripts/sweeps.toml
 
@@ -62,10 +64,6 @@ proc sweep::point_key {kind point} {
     return [join $parts /]
 }
 
-proc sweep::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 # window lines that the deck echoes: "window file F key value ... start_s T end_s T cycles N"
 proc sweep::read_windows {path} {
     if {![file readable $path]} {
@@ -92,7 +90,7 @@ proc sweep::read_windows {path} {
         }
         set window {}
         foreach {name value} $words {
-            if {$name ne "file" && ![is_number $value]} {
+            if {$name ne "file" && ![measure::is_number $value]} {
                 error "$path line $number: $name '$value' is not a number"
             }
             dict set window $name $value
@@ -122,81 +120,8 @@ proc sweep::read_windows {path} {
 
 # time, clk and vdd columns of an ngspice wrdata file (wr_singlescale, wr_vecnames)
 proc sweep::read_waveform {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$names ne {time v(clk) v(vdd)}} {
-        error "$path has columns '$names', expected 'time v(clk) v(vdd)'"
-    }
-    if {[llength $lines] < 3} {
-        error "$path holds no waveform"
-    }
-    set times {}
-    set clk {}
-    set vdd {}
-    set number 1
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "$path line $number has [llength $fields] fields, not 3"
-        }
-        foreach field $fields {
-            if {![is_number $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
-        lassign $fields time clk_value vdd_value
-        if {$time < $previous} {
-            error "$path line $number: time runs backwards"
-        }
-        set previous $time
-        lappend times $time
-        lappend clk $clk_value
-        lappend vdd $vdd_value
-    }
+    lassign [measure::read_record $path {v(clk) v(vdd)}] times clk vdd
     return [dict create time $times clk $clk vdd $vdd]
-}
-
-# first index whose time is at or after t
-proc sweep::first_index {times t} {
-    set low 0
-    set high [llength $times]
-    while {$low < $high} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] < $t} {
-            set low [expr {$middle + 1}]
-        } else {
-            set high $middle
-        }
-    }
-    return $low
-}
-
-# rising crossings of level from start on, at most count of them, linear between samples
-proc sweep::rising_edges {times values level start count} {
-    set edges {}
-    set index [expr {max(1, [first_index $times $start])}]
-    set last [llength $times]
-    for {} {$index < $last && [llength $edges] < $count} {incr index} {
-        set before [lindex $values [expr {$index - 1}]]
-        set after [lindex $values $index]
-        if {$before < $level && $after >= $level} {
-            set t0 [lindex $times [expr {$index - 1}]]
-            set t1 [lindex $times $index]
-            set t [expr {$t0 + ($level - $before) / ($after - $before) * ($t1 - $t0)}]
-            if {$t >= $start} {
-                lappend edges $t
-            }
-        }
-    }
-    return $edges
 }
 
 # frequency over the window's first whole cycles at vdd/2, or the reason for none
@@ -213,9 +138,9 @@ proc sweep::measure {wave window} {
         set stop_us [format %.2f [expr {[lindex $times end] * 1e6}]]
         return [dict create status "no figure: the transient stops at $stop_us us before the window ends at $to_us us"]
     }
-    set index [first_index $times $start]
+    set index [measure::first_index $times $start]
     set level [expr {0.5 * [lindex [dict get $wave vdd] $index]}]
-    set edges [rising_edges $times [dict get $wave clk] $level $start [expr {$cycles + 1}]]
+    set edges [measure::rising_edges $times [dict get $wave clk] $level $start [expr {$cycles + 1}]]
     set inside 0
     foreach edge $edges {
         if {$edge <= $end} {

@@ -84,12 +84,12 @@ test record-columns {a record of another vector fails} -body {
 test record-garbled {a garbled line fails} -body {
     set path [write_file garbled.txt " time v(clk)\n 0.0 0.0\n 1e-9 0.6.1\n 2e-9 1.2\n"]
     measure::read_record $path v(clk)
-} -returnCodes error -match glob -result {*line 3 holds*not a number}
+} -returnCodes error -match glob -result {*line 3: '0.6.1' is not a number}
 
 test record-nan {a sample that is not a number fails} -body {
     set path [write_file nan.txt " time v(clk)\n 0.0 0.0\n 1e-9 nan\n 2e-9 1.2\n"]
     measure::read_record $path v(clk)
-} -returnCodes error -match glob -result {*line 3 holds*not a number}
+} -returnCodes error -match glob -result {*line 3: 'nan' is not a number}
 
 test record-backwards {a record that goes back in time fails} -body {
     set path [write_file backwards.txt " time v(clk)\n 0.0 0.0\n 2e-9 0.6\n 1e-9 1.2\n"]
@@ -108,11 +108,11 @@ test columns-missing {a missing table fails} -body {
 test columns-garbled {a field that is not a number fails} -body {
     set path [write_file garbled.txt " frequency spread_db held_db\n 0 -60 -61\n 476.8 nan -51\n"]
     measure::read_columns $path {frequency spread_db held_db}
-} -returnCodes error -match glob -result {*line 3 holds 'nan', not a number}
+} -returnCodes error -match glob -result {*line 3: 'nan' is not a number}
 
 test columns-short {a short line fails} -body {
     set path [write_file short.txt " frequency spread_db held_db\n 0 -60 -61\n 476.8 -51\n"]
     measure::read_columns $path {frequency spread_db held_db}
-} -returnCodes error -match glob -result {*line 3 has 2 fields}
+} -returnCodes error -match glob -result {*line 3 has 2 fields, not 3}
 
 cleanupTests

@@ -58,13 +58,13 @@ proc chirp {start first last cycles} {
 
 test rising-edges-known {rising crossings at vdd/2 fall 5 ns into each ramp} -body {
     set wave [sweep::read_waveform [write_file [scratch edges.dat] [square_wave 100e-9 125e-9 40e-9 1e-6 {0 1.2}]]]
-    set edges [sweep::rising_edges [dict get $wave time] [dict get $wave clk] 0.6 150e-9 3]
+    set edges [measure::rising_edges [dict get $wave time] [dict get $wave clk] 0.6 150e-9 3]
     lmap edge $edges {format %.2f [expr {$edge * 1e9}]}
 } -result {230.00 355.00 480.00}
 
 test rising-edges-level {a lower level is crossed earlier on the ramp} -body {
     set wave [sweep::read_waveform [write_file [scratch level.dat] [square_wave 100e-9 125e-9 40e-9 1e-6 {0 1.2}]]]
-    set edges [sweep::rising_edges [dict get $wave time] [dict get $wave clk] 0.3 0 1]
+    set edges [measure::rising_edges [dict get $wave time] [dict get $wave clk] 0.3 0 1]
     format %.2f [expr {[lindex $edges 0] * 1e9}]
 } -result 102.50
 
