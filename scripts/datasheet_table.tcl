@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] run_files.tcl]
+
 namespace eval datasheet_table {
     variable begin {.. datasheet-table begin}
     variable end {.. datasheet-table end}
@@ -16,23 +18,12 @@ proc datasheet_table::read_text {path} {
 
 # values.csv of one configuration's run
 proc datasheet_table::read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[string trim [lindex $lines 0]] ne {row,where,value,unit,netlist}} {
-        error "$path does not start with the header row,where,value,unit,netlist"
-    }
     set values {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split [string trim $line] ,]
-        if {[llength $fields] != 5} {
-            error "$path line $number has [llength $fields] fields, not 5"
+    foreach entry [run_files::read_values $path] {
+        if {[dict get $entry row] eq {} || [dict get $entry where] eq {} || ![string is double -strict [dict get $entry value]]} {
+            error "$path line [dict get $entry line] cannot be read: [join [dict values [dict remove $entry line]] ,]"
         }
-        lassign $fields row where value unit netlist
-        if {$row eq {} || $where eq {} || ![string is double -strict $value]} {
-            error "$path line $number cannot be read: $line"
-        }
-        lappend values [dict create row $row where $where value $value unit $unit netlist $netlist]
+        lappend values [dict remove $entry line]
     }
     return $values
 }

@@ -243,7 +243,7 @@ test render-csv {the CSV has its comment, the exact columns and a row for every 
 } -result {16 8 1 corner,vdd_v,vtune_v,freq_mhz,status typical,1.08,0.65,8.0000,ok {typical,1.32,0.65,,no figure: the transient stops at 16.00 us before the window ends at 16.40 us} {slow_cold,1.08,0.65,,no figure: signoff wrote no run log}}
 
 test csv-quoting {a field with a comma or a quote is quoted} -body {
-    sweep::csv_line {typical 0.30 {} {no figure: a, "b"}}
+    run_files::csv_line {typical 0.30 {} {no figure: a, "b"}}
 } -result {typical,0.30,,"no figure: a, ""b"""}
 
 test run-date-latest {the latest log dates the run, in either order} -body {
