@@ -44,6 +44,17 @@ proc measure::read_columns {path names} {
     return $columns
 }
 
+# the same file as one list a row
+proc measure::read_rows {path names} {
+    set columns [read_columns $path $names]
+    set rows {}
+    set count [llength [lindex $columns 0]]
+    for {set row 0} {$row < $count} {incr row} {
+        lappend rows [lmap column $columns {lindex $column $row}]
+    }
+    return $rows
+}
+
 # time and the given vectors of a wrdata file, a list each
 proc measure::read_record {path vectors} {
     set columns [read_columns $path [list time {*}$vectors]]

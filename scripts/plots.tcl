@@ -65,17 +65,6 @@ proc plots::read_results {path columns} {
     return [list $rows $skipped]
 }
 
-# an ngspice wrdata file with vector names: a header line, then numbers
-proc plots::read_wrdata {path names} {
-    set columns [measure::read_columns $path $names]
-    set rows {}
-    set count [llength [lindex $columns 0]]
-    for {set row 0} {$row < $count} {incr row} {
-        lappend rows [lmap column $columns {lindex $column $row}]
-    }
-    return $rows
-}
-
 proc plots::write_data {path rows} {
     set channel [open $path w]
     foreach row $rows {
@@ -205,7 +194,7 @@ proc plots::startup {run work out} {
     variable terminal
     set names {time v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)}
     set rows {}
-    foreach row [read_wrdata [file join $run startup_enable_0.3] $names] {
+    foreach row [measure::read_rows [file join $run startup_enable_0.3] $names] {
         lassign $row time clk en vdd ringp ringn
         lappend rows [list [expr {$time * 1e6}] $clk $en $ringp $ringn]
     }
@@ -238,7 +227,7 @@ proc plots::loop_gain {runs work out} {
     set phase {}
     foreach corner $corners {
         set data [write_data [file join $work loop-$corner.dat] \
-            [read_wrdata [file join $runs $corner spec loop $corner loop_gain] {frequency tdb tdeg}]]
+            [measure::read_rows [file join $runs $corner spec loop $corner loop_gain] {frequency tdb tdeg}]]
         set colour [corner_colour $corner]
         lappend magnitude "'$data' using 1:2 with lines lw 2 lc rgb '$colour' title '$corner'"
         lappend phase "'$data' using 1:3 with lines lw 2 lc rgb '$colour' title '$corner'"

@@ -10,6 +10,8 @@
 # largest clk cycle frequency above the settled one, in %, and the shortest
 # clk high pulse as a share of the settled period, in %.
 
+source [file join [file dirname [file normalize [info script]]] .. model measure.tcl]
+
 namespace eval startup {
     variable low_share 0.1
     variable high_share 0.9
@@ -19,38 +21,9 @@ namespace eval startup {
     variable settled_cycles 10
 }
 
-# columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
+# the waveforms of an ngspice wrdata file written with wr_singlescale and wr_vecnames
 proc startup::read_table {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        error "$path holds no waveform"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set expected {time v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)}
-    if {$names ne $expected} {
-        error "$path has columns '$names', expected '$expected'"
-    }
-    set rows {}
-    set row_number 1
-    foreach line [lrange $lines 1 end] {
-        incr row_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $expected]} {
-            error "$path line $row_number has [llength $fields] fields"
-        }
-        foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                error "$path line $row_number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    return $rows
+    measure::read_rows $path {time v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)}
 }
 
 # time where column rises through level, after start; linear between samples

@@ -61,12 +61,12 @@ test table-garbled {no comment line, a wrong header, a short row, nan or an empt
 
 test wrdata-known {an ngspice wrdata file is read column by column} -body {
     set path [write_file [scratch loop_gain] " frequency  tdb  tdeg \n 1.0e+01  4.95e+01 -1.7e-01 \n 1.0e+02  4.90e+01 -1.2e+00 \n"]
-    plots::read_wrdata $path {frequency tdb tdeg}
+    measure::read_rows $path {frequency tdb tdeg}
 } -result {{1.0e+01 4.95e+01 -1.7e-01} {1.0e+02 4.90e+01 -1.2e+00}}
 
 test wrdata-garbled {other columns or a word among the numbers fails} -body {
-    set first [catch {plots::read_wrdata [write_file [scratch other] " frequency tdb\n 1 2\n 3 4\n"] {frequency tdb tdeg}}]
-    set second [catch {plots::read_wrdata [write_file [scratch word] " frequency tdb tdeg\n 1 2 3\n 4 nan? 6\n"] {frequency tdb tdeg}}]
+    set first [catch {measure::read_rows [write_file [scratch other] " frequency tdb\n 1 2\n 3 4\n"] {frequency tdb tdeg}}]
+    set second [catch {measure::read_rows [write_file [scratch word] " frequency tdb tdeg\n 1 2 3\n 4 nan? 6\n"] {frequency tdb tdeg}}]
     list $first $second
 } -result {1 1}
 
