@@ -12,7 +12,7 @@ KLAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RULES = $(KLAYOUT_PYTHON) layout/rules.py build/gds/ring_core.gds ring_core
 
 .PHONY: run test unit signoff clean crossings rules layout layout-png duty-spread model model-record operating-point FORCE \
-	sweep-vtune sweep-supply sweep-temperature
+	sweep-vtune sweep-supply sweep-temperature datasheet-table plots jitter current-budget
 
 # the whole oscillator at the typical corner
 run:
@@ -124,7 +124,6 @@ build/sweeps/%.log: FORCE
 
 # the datasheet's table of rows from a CI run's values (default build/signoff)
 DATASHEET_RUN ?= build/signoff
-.PHONY: datasheet-table plots jitter current-budget
 
 datasheet-table:
 	tclsh scripts/datasheet_table.tcl $(DATASHEET_RUN)
