@@ -92,8 +92,8 @@ passives wcs) and fast_hot (ff, 1.32 V, 105 C, passives bcs). Where a row is
 run at several controls or supplies, the worst figure is given.
 
 Every miss stands in signoff/pending with its best figure and the attempts
-made, together with the misses at the corner crossings and the wiring budget
-of the drawn core. `make crossings` (doc/crossings.rst) and `make
+made, together with the misses at the corner crossings, the wiring budget
+of the drawn core and the missed stretch row kvco_ratio. `make crossings` (doc/crossings.rst) and `make
 duty-spread` (doc/duty_spread.md) were run with the present circuit, before
 the clock and sweep benches' windows were shortened from ten and eight
 cycles to five and four (the CI figures moved by at most 0.07 points of
