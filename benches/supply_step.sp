@@ -1,0 +1,38 @@
+RobustRingClock supply_step: clk periods through supply steps and ripple
+.include cells/ring_core.spice
+.include cells/robustringclock.spice
+.include benches/ibias_sink.spice
+.include benches/harness.spice
+
+* every corner runs the same supply sequence, which spans the range, while
+* the corner sets process, temperature and passives
+* 1.20 V to settle, then steps of 120 mV in 10 ns: down to 1.08, up to 1.20,
+* up to 1.32, down to 1.20, each held 2.5 us, then 50 mV peak to peak at
+* 1 MHz around 1.20 V for 2.5 us
+vstep vstep 0 pwl(0 1.2 1.2u 1.2 1.21u 1.08 3.7u 1.08 3.71u 1.2
++ 6.2u 1.2 6.21u 1.32 8.7u 1.32 8.71u 1.2)
+vripple vdd vstep sin(0 25m 1meg 11.2u)
+
+* segment marker for scripts/supply_step.tcl, not part of the circuit:
+* 0 settling, 1 to 4 the steps, -1 the ripple, which is judged against the
+* settled period of the segment before it
+vseg seg 0 pwl(0 0 1.2u 0 1.201u 1 3.7u 1 3.701u 2 6.2u 2 6.201u 3
++ 8.7u 3 8.701u 4 11.2u 4 11.201u -1)
+
+* en follows the supply, as a logic high from the same rail would
+vref vref_src 0 0.3
+vtune vtune_src 0 0.65
+vb vb_src 0 1.0
+xh vdd 0 vdd vref_src vtune_src vb_src clk harness
+.include benches/enabled_state.spice
+
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd) v(seg)
+tran 0.5n 13.7u
+wrdata supply_step v(clk) v(vdd) v(seg)
+.endc
+.end
