@@ -6,6 +6,7 @@ namespace eval crossings {
         loop {bias_ota, replica_cell}
         startup {enable_control}
         supply {bias_ptat}
+        supply_step {ring_core bias lines, enable_control detector, bias_ota output stage}
     }
 }
 
