@@ -22,6 +22,13 @@ xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en c
 xptat vdd 0 present ena_n pbias pbias_t bias_ptat
 xota vdd 0 ena_n en 0 pbias vref vrep nbias_ota bias_ota
 
+* amplifier rails
+* a second amplifier with its replica input held 50 mV off vref, about five
+* times the regulation window, so that its output sits at the end it can reach
+* at this corner with the inputs at their working level
+vrail vrep_rail vref dc 0.05
+xrail vdd 0 ena_n en 0 pbias vref vrep_rail nbias_rail bias_ota
+
 * loop broken between the output stage and the loads,
 * with series voltage and shunt current injection
 vinj nbias_ota nbias dc 0 ac 1
@@ -31,20 +38,41 @@ iinj 0 nbias dc 0 ac 0
 * acceptable here, since its loads still present their gates to nbias
 xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep ring_core
 
+* gmin and source stepping fail at some cold corners; a shunt of 100 GOhm on
+* every node lets the operating point converge and moves the margins by less
+* than 0.1 degree where both converge
+.option rshunt=1e11
+
 * bias nodes start near their values; .nodeset, since the operating point ignores .ic
 .nodeset v(pbias)={vdd-0.55} v(pbias_t)={vdd-0.55} v(vrep)=0.3
-.nodeset v(nbias)=0.75 v(nbias_ota)=0.75 v(xota.out)={vdd-0.72}
+.nodeset v(nbias)=0.75 v(nbias_ota)=0.75 v(xota.out)=0.4
+.nodeset v(nbias_rail)=0.75 v(xrail.out)=0.1
 
 .control
 op
 let nbias_op = v(nbias)
 let out_op = v(xota.out)
 let vrep_op = v(vrep)
+let out_low = v(xrail.out)
 echo "nbias_v = $&nbias_op"
 echo "ota_out_v = $&out_op"
-let headroom = v(vdd) - nbias_op
 echo "vrep_v = $&vrep_op"
-echo "stage_headroom_v = $&headroom"
+set oplot = $curplot
+
+* the rail amplifier's input below vref drives its output to the top
+alter vrail dc = -0.05
+op
+let out_high = v(xrail.out)
+alter vrail dc = 0.05
+let out_op = {$oplot}.out_op
+let out_low = {$oplot}.out_low
+let headroom = out_op - out_low
+if out_high - out_op < headroom
+  let headroom = out_high - out_op
+end
+echo "ota_low_v = $&out_low"
+echo "ota_high_v = $&out_high"
+echo "headroom_v = $&headroom"
 
 * voltage injection
 ac dec 40 10 1g

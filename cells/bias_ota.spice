@@ -2,7 +2,7 @@
 .subckt bias_ota vdd vss ena_n run run_n pbias vref vrep nbias
 
 * supply switch
-* 0.3u long to cut its leakage while disabled; it drops a few mV at 1.5 uA
+* 0.3u long to cut its leakage while disabled; it drops a few mV at 2.5 uA
 xsw vdds ena_n vdd vdd sg13_lv_pmos w=1u l=0.3u
 
 * tail, four current units; two were enough for the phase margin, but the
@@ -33,7 +33,10 @@ xi2 outi vrep tail vdd sg13_lv_pmos w=2u l=4u
 * output switch, open until run
 * the held output sits on vdds, and with no tail current xi2 would conduct
 * backwards from it into the tail and on through xi1 into the mirror
+* a transmission gate, because an nmos alone stops passing about a
+* threshold below its gate and would cap the output there
 xio out run outi vss sg13_lv_nmos w=0.5u l=0.13u
+xiop out run_n outi vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * self-cascoded mirror
 * the short upper device shields the long lower one, which raises the output
@@ -48,11 +51,11 @@ xm2c out mir m2 vss sg13_lv_nmos w=3u l=0.5u
 
 * miller compensation from the output back to vrep
 * the dominant pole sits at vrep, so the unity-gain frequency follows the load
-* transconductance rather than the replica gain, which peaks at slow_cold;
-* the nulling resistor (about 130 kohm) sits just above 1/gm of the input pair,
-* so the zero stays in the left half plane but well above the unity-gain
-* frequency; larger values flatten the loop gain from 2 MHz on
-xrz out rz vss rhigh w=0.5u l=45u
+* transconductance rather than the replica gain, which peaks at slow_cold
+* the nulling resistor (75 um, about 220 kohm) puts the zero near the
+* unity-gain frequency at -40 C, where the loop is fastest; at 45 um the phase
+* margin was 54 degrees at ff, -40 C
+xrz out rz vss rhigh w=0.5u l=75u
 xcm rz vrep cap_cmim w=14u l=14u
 
 * vrep clamp
@@ -62,9 +65,21 @@ xcm rz vrep cap_cmim w=14u l=14u
 xcl vss vref vrep vrep sg13_lv_pmos w=1u l=0.5u
 
 * output stage
-* 0.5/4 trades the reach of nbias at 1.08 V against the gate's range at 1.32 V
-xcs nbias out vdds vdd sg13_lv_pmos w=0.5u l=4u
-* two ring loads in series, about 1 uA
+* current units into the load diode, less what the nmos on the amplifier
+* output takes away; the nmos gate and the output are both referred to vss,
+* so a supply step moves neither, and the output only has to follow the
+* nmos threshold over the corners
+* six units, because five leave the diode short of the 1.2 uA it needs at
+* ff and 105 C; 0.15/6 keeps the stage's gain low enough at -40 C
+xu1 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
+xu2 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
+xu3 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
+xu4 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
+xu5 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
+xu6 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
+xcs nbias out vss vss sg13_lv_nmos w=0.15u l=6u
+
+* two ring loads in series
 xd1 nbias nbias dmid vss sg13_lv_nmos w=0.15u l=3u
 xd2 dmid nbias vss vss sg13_lv_nmos w=0.15u l=3u
 
