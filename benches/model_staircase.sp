@@ -1,10 +1,10 @@
-RobustRingClock model: staircase of vtune, vb and vdd for the model's tuning law
+RobustRingClock model: staircase of vtune and vb, or one supply, for the model's tuning law
 .include cells/robustringclock.spice
 .include benches/ibias_sink.spice
 .include benches/harness.spice
 
-* the model bench writes its staircase into the vdd, vtune and vb sources
-* and the run's length into tran; en stays at the corner's supply
+* the model bench writes its staircase or a supply run into the vdd, en,
+* vtune and vb sources and the run's length into tran; en follows vdd
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 vref vref_src 0 0.3

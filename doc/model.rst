@@ -39,29 +39,68 @@ Fit and comparison
 ------------------
 
 The model bench (`model/bench.tcl`, bench model of
-signoff/robustringclock.toml) runs at every corner. It writes one transient
-of the whole oscillator, with the ring core extracted and every other block
-a schematic (benches/model_staircase.sp), in which vtune steps from 0.30 to
-1.00 V in 0.05 V steps, vb then takes 0.9 and 1.1 V at vtune 0.65 V, and
-the supply takes the two other values of 1.08, 1.20 and 1.32 V, each after a
-0.6 us ramp. Each step settles for 0.2 to 0.8 us and then needs at least
-four rising edges of clk in its window, and the frequency of each window is
-taken over its whole cycles (model/measure.tcl). The run takes about 5.3
-CPU minutes a corner.
+signoff/robustringclock.toml) runs at every corner. Its transistor runs are
+the whole oscillator, with the ring core extracted and every other block a
+schematic, in the bench harness of benches/model_staircase.sp. Every run
+measures the frequency over the whole cycles between the first and last
+rising edge of clk at vdd / 2 in a window (model/measure.tcl).
+
+The tuning law comes from one staircase transient at the corner's supply,
+in which vtune steps from 0.30 to 1.00 V in 0.05 V steps and vb then takes
+0.9 and 1.1 V at vtune 0.65 V. Each step settles for 0.2 to 0.8 us and then
+needs at least four rising edges in its window.
+
+The supply coefficient comes from five further runs at vtune 0.65 V and vb
+1.0 V, one at each of 1.08, 1.14, 1.20, 1.26 and 1.32 V. Each run starts
+from the enabled operating point at its own supply and holds that supply,
+because a supply step kicks the bias lines and moves the frequency for
+about 1.1 us, and at the low end it can restart the enable sequence. The
+frequency is taken from 1.2 us to 2.53 us, which holds at least four rising
+edges in each half at 6 MHz. The bench fails unless the frequencies of the
+two halves agree within 0.05 %, so that a run still settling gives no
+figure. kd therefore depends on the settled circuit only, not on how the
+bias lines follow a supply step.
 
 The period law is fitted to the vtune points 0.30, 0.40, 0.50, 0.60, 0.65,
 0.70, 0.80, 0.90 and 1.00 V by least squares (model/fit.tcl). t0, t1 and t2
 are solved exactly for every vc and w of a grid (5 mV and 2.5 mV steps), and
-the pair with the least squared error is kept. kb and kd are then fitted by
-least squares to the vb and supply points against the measured period at
-0.65 V. The parameters are written as a .model card, and the model runs over
-the same staircase in the same bench harness, with the same measurement.
-error_pct is the largest frequency error at the six vtune points that the
-fit did not use (0.35, 0.45, 0.55, 0.75, 0.85 and 0.95 V). kvco_ratio is the
-largest over the smallest magnitude of df/dvtune of the fitted law from 0.3 to 1.0 V.
-vb_gain_pct, the frequency moved by vb from 0.9 to 1.1 V as a share of the
-frequency at 1.0 V, comes from the transistors and is held by the own row
-vb_tuning (at least 2 %), since the spread-spectrum mode will move vb.
+the pair with the least squared error is kept. kb is fitted by least squares
+to the vb points against the measured period at 0.65 V. kd is the slope
+over the intercept at vdd0 of the least-squares line of the period against
+the supply through the five settled points, so it does not depend on the
+staircase's own period at 0.65 V. The parameters are written as a .model
+card, and the model runs over the same staircase and the same supply runs
+in the same bench harness, with the same measurement.
+
+The bench prints these figures:
+
+========================== ==================================================
+Figure                     Definition
+========================== ==================================================
+error_pct                  largest frequency error of the model at the six
+                           vtune points that the fit did not use (0.35,
+                           0.45, 0.55, 0.75, 0.85 and 0.95 V)
+kvco_ratio                 largest over smallest magnitude of df/dvtune of
+                           the fitted law from 0.3 to 1.0 V
+vb_gain_pct                frequency moved by vb from 0.9 to 1.1 V, share of
+                           the frequency at 1.0 V (transistors)
+model_pushing_pct          highest less lowest frequency of the fitted law at
+                           1.08, 1.20 and 1.32 V, share of the frequency at
+                           1.20 V, as the supply bench defines supply_pushing
+transistor_pushing_pct     the same from the transistors' settled supply runs
+pushing_difference_pct     model_pushing_pct less transistor_pushing_pct, in
+                           points
+========================== ==================================================
+
+model_agreement (at most 3 %) holds error_pct. The own row vb_tuning (at
+least 2 %) holds vb_gain_pct, since the spread-spectrum mode will move vb.
+The own row model_pushing holds pushing_difference_pct within 0.5 points
+either way. Note that both pushing figures use the supply bench's three
+supplies while kd is fitted over five, and the law is linear in the period,
+so the difference shows how far the transistors' settled frequency departs
+from that form over the range. The kd first taken 0.4 us after a 0.6 us
+supply ramp gave 2.2 % of pushing at typical, 1.1 points above the
+transistors, which this row fails (see the notes in doc/notes/).
 
 The maximum time step is 1 ns. At 2 ns ngspice now and then accepted a
 wrong point in which the reference detector's high-impedance nodes went 0.2
@@ -72,16 +111,31 @@ same staircase), and the model is fitted and judged on one time step.
 Results
 -------
 
-From `signoff sim signoff/robustringclock.toml model --corner CORNER` at each
+Every figure below is from one run of ``signoff sim
+signoff/robustringclock.toml model --corner CORNER --samples 0 -j 1`` at each
 corner (schematic blocks with the extracted core, and the model):
 
-========== ========= ========== =========== ===== ====== ===== =======
+========== ========= ========== =========== ===== ====== ===== ========
 Corner     error_pct kvco_ratio vb_gain_pct vc V  w mV   kb    kd 1/V
-========== ========= ========== =========== ===== ====== ===== =======
-typical    1.263     6037       9.96        0.715 62.5   0.205 -0.090
-slow_cold  1.225     3334       6.59        0.765 55.0   0.207 -0.066
-fast_hot   1.234     62.3       8.25        0.650 67.5   0.178 -0.048
-========== ========= ========== =========== ===== ====== ===== =======
+========== ========= ========== =========== ===== ====== ===== ========
+typical    1.263     6037       9.96        0.715 62.5   0.205 -0.0437
+slow_cold  1.225     3334       6.59        0.765 55.0   0.207 -0.0447
+fast_hot   1.234     62.3       8.25        0.650 67.5   0.178 -0.0554
+========== ========= ========== =========== ===== ====== ===== ========
+
+========== ================= ====================== ====================== ========
+Corner     model_pushing_pct transistor_pushing_pct pushing_difference_pct CPU time
+========== ================= ====================== ====================== ========
+typical    1.049             1.051                  -0.001                 4.3 min
+slow_cold  1.080             1.079                  0.001                  4.7 min
+fast_hot   1.320             1.335                  -0.015                 3.8 min
+========== ================= ====================== ====================== ========
+
+The two halves of every supply window agreed within 0.006 % (fast_hot,
+1.08 V), and within 0.001 % at typical and slow_cold, against the bench's
+0.05 %. The
+transistors' pushing agrees with the supply bench's own supply_pushing
+figures in the sign-off table (1.05, 1.08 and 1.34 % at the three corners).
 
 model_agreement (at most 3 %) is met at every corner. The stretch row
 kvco_ratio (below 2) is missed by far, because the varactors' step is

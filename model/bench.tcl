@@ -1,7 +1,3 @@
-# Model bench: one staircase transient of the transistors, the period law
-# fitted to it, and the Verilog-A model run over the same staircase and
-# compared with the transistors at the vtune points that the fit did not use.
-
 set model_folder [file dirname [file normalize [info script]]]
 source [file join $model_folder measure.tcl]
 source [file join $model_folder fit.tcl]
@@ -10,19 +6,20 @@ namespace eval bench {
     variable vb_nominal 1.0
     variable vb_points {0.9 1.1}
     variable vtune_nominal 0.65
-    variable supplies {1.08 1.20 1.32}
+    variable supplies {1.08 1.14 1.20 1.26 1.32}
+    variable pushing_supplies {1.08 1.20 1.32}
     variable least_edges 4
     variable first_settle 0.8e-6
     variable vtune_settle 0.2e-6
     variable vb_settle 0.3e-6
-    variable supply_ramp 0.6e-6
-    variable supply_settle 0.4e-6
+    variable supply_settle 1.2e-6
+    variable settled_tolerance_pct 0.05
     variable deck benches/model_staircase.sp
     variable model_subcircuit benches/model_ip.spice
 }
 
 # the vtune points, every other one of 0.05 V held out, and 0.65 V fitted,
-# since the vb and vdd points are taken against it
+# since the vb points are taken against it
 proc bench::vtune_points {} {
     set points {}
     for {set i 0} {$i <= 14} {incr i} {
@@ -52,80 +49,81 @@ proc bench::schedule {vdd0} {
     variable vb_nominal
     variable vb_points
     variable vtune_nominal
-    variable supplies
     variable least_edges
     variable first_settle
     variable vtune_settle
     variable vb_settle
-    variable supply_ramp
-    variable supply_settle
 
     set steps {}
     foreach point [vtune_points] {
         lassign $point vtune role
-        lappend steps [list $vtune $vb_nominal $vdd0 $role]
+        lappend steps [list $vtune $vb_nominal $role]
     }
     foreach vb $vb_points {
-        lappend steps [list $vtune_nominal $vb $vdd0 well]
-    }
-
-    # the other two supplies, the falling step first
-    set others {}
-    foreach supply $supplies {
-        if {abs($supply - $vdd0) > 0.001} {
-            lappend others $supply
-        }
-    }
-    if {[llength $others] != 2} {
-        error "the corner's supply $vdd0 V is not one of $supplies"
-    }
-    foreach supply [lsort -real -increasing $others] {
-        lappend steps [list $vtune_nominal $vb_nominal $supply supply]
+        lappend steps [list $vtune_nominal $vb well]
     }
 
     set schedule {}
     set time 0.0
     set previous {}
     foreach step $steps {
-        lassign $step vtune vb vdd role
+        lassign $step vtune vb role
         if {$previous eq {}} {
-            set ramp 0.0
             set settle $first_settle
-        } elseif {$vdd != [lindex $previous 2]} {
-            set ramp $supply_ramp
-            set settle $supply_settle
         } elseif {$vb != [lindex $previous 1]} {
-            set ramp 0.0
             set settle $vb_settle
         } else {
-            set ramp 0.0
             set settle $vtune_settle
         }
         set window [expr {($least_edges + 1) / [lowest_frequency $vtune]}]
-        set start [expr {$time + $ramp + $settle}]
+        set start [expr {$time + $settle}]
         set end [expr {$start + $window}]
-        lappend schedule [dict create vtune $vtune vb $vb vdd $vdd role $role \
-            begin $time ramp $ramp start $start end $end]
+        lappend schedule [dict create vtune $vtune vb $vb vdd $vdd0 role $role \
+            begin $time start $start end $end]
         set time $end
         set previous $step
     }
     return $schedule
 }
 
-# pwl text of one control over the schedule; a control steps in 10 ns, or
-# ramps over the step's ramp
+# one run a supply at the nominal controls, each from the enabled state at
+# its own supply, because a supply step moves the frequency for about a
+# microsecond and can restart the enable sequence; each half of the window
+# holds least_edges rising edges
+proc bench::supply_schedules {vdd0} {
+    variable vb_nominal
+    variable vtune_nominal
+    variable supplies
+    variable least_edges
+    variable supply_settle
+
+    set found 0
+    foreach supply $supplies {
+        if {abs($supply - $vdd0) < 0.001} {
+            set found 1
+        }
+    }
+    if {!$found} {
+        error "the corner's supply $vdd0 V is not one of $supplies"
+    }
+    set window [expr {2.0 * $least_edges / [lowest_frequency $vtune_nominal]}]
+    lmap vdd $supplies {
+        list [dict create vtune $vtune_nominal vb $vb_nominal vdd $vdd role supply \
+            begin 0.0 start $supply_settle end [expr {$supply_settle + $window}]]
+    }
+}
+
+# pwl text of one control over the schedule, stepping in 10 ns
 proc bench::pwl {schedule key} {
     set pairs {}
     set first 1
     foreach step $schedule {
         set value [dict get $step $key]
-        set begin [dict get $step begin]
         if {$first} {
             lappend pairs "0 $value"
             set first 0
         } else {
-            set edge [expr {max(10e-9, [dict get $step ramp])}]
-            lappend pairs [format "%.4gu %s" [expr {1e6 * ($begin + $edge)}] $value]
+            lappend pairs [format "%.4gu %s" [expr {1e6 * [dict get $step begin] + 0.01}] $value]
         }
         lappend pairs [format "%.4gu %s" [expr {1e6 * [dict get $step end]}] $value]
     }
@@ -140,6 +138,7 @@ proc bench::write_deck {template schedule path {model_parameters {}}} {
     set stop [format %.4gu [expr {1e6 * [dict get [lindex $schedule end] end]}]]
     foreach {pattern replacement} [list \
             {^vdd vdd 0 .*$} "vdd vdd 0 [pwl $schedule vdd]" \
+            {^ven en_src 0 .*$} "ven en_src 0 [pwl $schedule vdd]" \
             {^vtune vtune_src 0 .*$} "vtune vtune_src 0 [pwl $schedule vtune]" \
             {^vb vb_src 0 .*$} "vb vb_src 0 [pwl $schedule vb]" \
             {^tran 1n .*$} "tran 1n $stop"] {
@@ -176,9 +175,11 @@ proc bench::run_deck {path} {
     }
 }
 
-# frequency of every step from the clk record
+# frequency of every step from the clk record; a supply run's frequency must
+# have settled over its window
 proc bench::frequencies {record schedule} {
     variable least_edges
+    variable settled_tolerance_pct
     lassign [measure::read_record $record v(clk)] times values
     set edges {}
     set result {}
@@ -187,18 +188,33 @@ proc bench::frequencies {record schedule} {
         if {![dict exists $edges $level]} {
             dict set edges $level [measure::rising_edges $times $values $level]
         }
-        lappend result [measure::window_frequency [dict get $edges $level] [dict get $step start] [dict get $step end] $least_edges]
+        set arguments [list [dict get $edges $level] [dict get $step start] [dict get $step end] $least_edges]
+        if {[dict get $step role] eq "supply"} {
+            lappend result [measure::settled_frequency {*}$arguments $settled_tolerance_pct]
+        } else {
+            lappend result [measure::window_frequency {*}$arguments]
+        }
     }
     return $result
 }
 
-# the fitted law from the transistor frequencies
-proc bench::fit_law {schedule frequencies vdd0} {
+# one deck written, run and measured; its record is kept as name.txt
+proc bench::simulate {template schedule directory name {model_parameters {}}} {
+    set path [file join $directory $name.sp]
+    write_deck $template $schedule $path $model_parameters
+    run_deck $path
+    set record [file join $directory $name.txt]
+    file rename -force [file join $directory staircase.txt] $record
+    return [frequencies $record $schedule]
+}
+
+# the fitted law from the transistor frequencies of the staircase and of the
+# supply runs ({vdd frequency} pairs)
+proc bench::fit_law {schedule frequencies vdd0 supply_points} {
     variable vb_nominal
     variable vtune_nominal
     set step_points {}
     set well_points {}
-    set supply_points {}
     set nominal_period {}
     foreach step $schedule frequency $frequencies {
         set period [expr {1.0 / $frequency}]
@@ -210,7 +226,6 @@ proc bench::fit_law {schedule frequencies vdd0} {
                 }
             }
             well {lappend well_points [list [dict get $step vb] $period]}
-            supply {lappend supply_points [list [dict get $step vdd] $period]}
         }
     }
     if {$nominal_period eq {}} {
@@ -220,8 +235,32 @@ proc bench::fit_law {schedule frequencies vdd0} {
     dict set law vb0 $vb_nominal
     dict set law vdd0 $vdd0
     dict set law kb [fit::well_shift $law $vtune_nominal $nominal_period $vb_nominal $well_points]
-    dict set law kd [fit::supply_pushing $nominal_period $vdd0 $supply_points]
+    set periods [lmap point $supply_points {list [lindex $point 0] [expr {1.0 / [lindex $point 1]}]}]
+    dict set law kd [fit::supply_coefficient $vdd0 $periods]
     return $law
+}
+
+# pushing of the law and of the transistors at the nominal controls, over
+# the supplies of the supply bench, in %, and the model's less the
+# transistors' in points
+proc bench::pushing {law supply_points} {
+    variable vtune_nominal
+    variable vb_nominal
+    variable pushing_supplies
+    set model {}
+    set transistors {}
+    foreach vdd $pushing_supplies {
+        lappend model [list $vdd [fit::frequency $law $vtune_nominal $vb_nominal $vdd]]
+        set index [lsearch -real -index 0 $supply_points $vdd]
+        if {$index < 0} {
+            error "no transistor supply point at $vdd V"
+        }
+        lappend transistors [lindex $supply_points $index]
+    }
+    set model_pct [measure::pushing_pct $model 1.20]
+    set transistor_pct [measure::pushing_pct $transistors 1.20]
+    dict create model $model_pct transistors $transistor_pct \
+        difference [expr {$model_pct - $transistor_pct}]
 }
 
 proc bench::write_parameters {law path} {
@@ -277,32 +316,38 @@ proc bench::vb_gain_pct {schedule frequencies} {
 
 proc bench::main {} {
     variable deck
+    variable supplies
     set directory $::env(SIGNOFF_DIR)
     set vdd0 $::env(SIGNOFF_VDD)
     set schedule [schedule $vdd0]
+    set supply_runs [supply_schedules $vdd0]
 
     set channel [open $deck r]
     set template [read $channel]
     close $channel
 
     # transistors
-    set path [file join $directory transistors.sp]
-    write_deck $template $schedule $path
-    run_deck $path
-    set transistor [frequencies [file join $directory staircase.txt] $schedule]
-    file rename -force [file join $directory staircase.txt] [file join $directory staircase_transistors.txt]
+    set transistor [simulate $template $schedule $directory staircase_transistors]
+    set transistor_supply {}
+    foreach vdd $supplies run $supply_runs {
+        lappend transistor_supply [list $vdd [lindex [simulate $template $run $directory supply_transistors_$vdd] 0]]
+    }
 
-    # fit, then the model over the same staircase
-    set law [fit_law $schedule $transistor $vdd0]
+    # fit, then the model over the same staircase and supplies
+    set law [fit_law $schedule $transistor $vdd0 $transistor_supply]
     set parameters [file join $directory model_parameters.spice]
     write_parameters $law $parameters
-    set path [file join $directory model.sp]
-    write_deck $template $schedule $path $parameters
-    run_deck $path
-    set model [frequencies [file join $directory staircase.txt] $schedule]
+    set model [simulate $template $schedule $directory staircase_model $parameters]
+    set model_supply {}
+    foreach vdd $supplies run $supply_runs {
+        lappend model_supply [list $vdd [lindex [simulate $template $run $directory supply_model_$vdd $parameters] 0]]
+    }
 
     puts "vtune V, vb V, vdd V, role, transistors MHz, model MHz, error %"
-    foreach step $schedule reference $transistor frequency $model {
+    set steps [concat $schedule {*}$supply_runs]
+    set references [concat $transistor [lmap point $transistor_supply {lindex $point 1}]]
+    set frequencies [concat $model [lmap point $model_supply {lindex $point 1}]]
+    foreach step $steps reference $references frequency $frequencies {
         puts [format "%.2f %.2f %.2f %-6s %.4f %.4f %+.2f" [dict get $step vtune] [dict get $step vb] \
             [dict get $step vdd] [dict get $step role] [expr {1e-6 * $reference}] [expr {1e-6 * $frequency}] \
             [expr {100.0 * ($frequency - $reference) / $reference}]]
@@ -319,6 +364,10 @@ proc bench::main {} {
     } else {
         puts "kvco_ratio = [format %.3f $ratio]"
     }
+    set pushing [pushing $law $transistor_supply]
+    puts "model_pushing_pct = [format %.3f [dict get $pushing model]]"
+    puts "transistor_pushing_pct = [format %.3f [dict get $pushing transistors]]"
+    puts "pushing_difference_pct = [format %.3f [dict get $pushing difference]]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -162,20 +162,29 @@ proc fit::well_shift {law v nominal_period vb0 points} {
     return [expr {$sum_xy / $sum_xx}]
 }
 
-# kd from periods at other supplies, against the period at vdd0
-proc fit::supply_pushing {nominal_period vdd0 points} {
-    set sum_xy 0.0
-    set sum_xx 0.0
+# kd from settled periods at two or more supplies: the least-squares line
+# T = a + b (vdd - vdd0), so kd = b / a; its intercept is free, since the
+# supply points are runs of their own and not the staircase's nominal step
+proc fit::supply_coefficient {vdd0 points} {
+    set supplies {}
     foreach point $points {
-        lassign $point vdd period
-        set x [expr {$vdd - $vdd0}]
-        set sum_xy [expr {$sum_xy + $x * ($period / $nominal_period - 1.0)}]
-        set sum_xx [expr {$sum_xx + $x * $x}]
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]] || [lindex $point 1] <= 0.0} {
+            error "supply point '$point' is not a supply and a period"
+        }
+        if {[lsearch -real $supplies [lindex $point 0]] < 0} {
+            lappend supplies [lindex $point 0]
+        }
     }
-    if {$sum_xx == 0.0} {
+    if {[llength $supplies] < 2} {
         error "the supply points cannot fix kd"
     }
-    return [expr {$sum_xy / $sum_xx}]
+    set rows [lmap point $points {list 1.0 [expr {[lindex $point 0] - $vdd0}]}]
+    lassign [least_squares $rows [lmap point $points {lindex $point 1}]] a b
+    if {$a <= 0.0} {
+        error "the supply points give a period of $a s at $vdd0 V"
+    }
+    return [expr {$b / $a}]
 }
 
 # frequency of the whole law

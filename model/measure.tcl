@@ -117,6 +117,9 @@ proc measure::rising_edges {times values level {start {}} {count {}}} {
 proc measure::window_frequency {edges start end least_edges} {
     set inside {}
     foreach edge $edges {
+        if {![is_number $edge]} {
+            error "rising edge '$edge' is not a time"
+        }
         if {$edge >= $start && $edge <= $end} {
             lappend inside $edge
         }
@@ -126,4 +129,44 @@ proc measure::window_frequency {edges start end least_edges} {
         error "$count rising edges from [format %.3g $start] to [format %.3g $end] s, fewer than $least_edges"
     }
     return [expr {($count - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# window frequency of a run that must have settled: the two halves of the
+# window may differ by at most tolerance_pct, so that a clock still drifting
+# or stopped inside the window gives no figure
+proc measure::settled_frequency {edges start end least_edges tolerance_pct} {
+    set middle [expr {0.5 * ($start + $end)}]
+    set first [window_frequency $edges $start $middle $least_edges]
+    set second [window_frequency $edges $middle $end $least_edges]
+    set whole [window_frequency $edges $start $end $least_edges]
+    set drift [expr {100.0 * ($second - $first) / $whole}]
+    if {abs($drift) > $tolerance_pct} {
+        error [format "the frequency moved by %+.3f %% from the first half of the window at %.3g s to the second, more than %g %%" \
+            $drift $start $tolerance_pct]
+    }
+    return $whole
+}
+
+# supply pushing as the supply bench defines it: highest less lowest
+# frequency over the points, in % of the frequency at the reference supply;
+# points are {vdd frequency} pairs
+proc measure::pushing_pct {points reference} {
+    if {[llength $points] < 2} {
+        error "[llength $points] supply points give no pushing"
+    }
+    set nominal {}
+    foreach point $points {
+        lassign $point vdd frequency
+        if {[llength $point] != 2 || ![is_number $vdd] || ![is_number $frequency] || $frequency <= 0.0} {
+            error "supply point '$point' is not a supply and a frequency"
+        }
+        if {abs($vdd - $reference) < 1e-6} {
+            set nominal $frequency
+        }
+    }
+    if {$nominal eq {}} {
+        error "no supply point at $reference V"
+    }
+    set frequencies [lsort -real [lmap point $points {lindex $point 1}]]
+    return [expr {100.0 * ([lindex $frequencies end] - [lindex $frequencies 0]) / $nominal}]
 }
