@@ -99,8 +99,9 @@ either way. Note that both pushing figures use the supply bench's three
 supplies while kd is fitted over five, and the law is linear in the period,
 so the difference shows how far the transistors' settled frequency departs
 from that form over the range. The kd first taken 0.4 us after a 0.6 us
-supply ramp gave 2.2 % of pushing at typical, 1.1 points above the
-transistors, which this row fails (see the notes in doc/notes/).
+supply ramp (-0.090 1/V at typical) gives 2.16 % of pushing from the law,
+1.11 points above the transistors' 1.051 %, so this row rejects it (design
+note "Model supply coefficient taken on a transient").
 
 The maximum time step is 1 ns. At 2 ns ngspice now and then accepted a
 wrong point in which the reference detector's high-impedance nodes went 0.2
@@ -146,8 +147,11 @@ the notes in doc/notes/).
 
 The planted fault tests/faults/varactor_well_on_vdd.patch ties the
 varactors' n-well to vdd instead of vb, as a PMOS body usually is. On a
-patched copy the model bench gave vb_gain_pct 0.19 % at typical, so
-vb_tuning fails; the sign-off run plants it at every corner.
+patched copy the model bench gave vb_gain_pct 0.192 % at typical, so
+vb_tuning fails; the sign-off run plants it at every corner. In the same
+run the wells followed the supply, the transistors' pushing rose to
+10.21 % and the fitted law's to 10.29 %, and model_pushing held at
+0.081 points.
 
 Long record
 -----------
