@@ -14,7 +14,7 @@ vsup_buffer vdd vdd_buffer 0
 xen vdd_enable 0 en ibias vref phase ena ena_n present run run_n clk_en clk_en_n enable_control
 xptat vdd_ptat 0 present ena_n ibias pbias_t bias_ptat
 xota vdd_ota 0 ena_n run run_n ibias vref vrep nbias bias_ota
-xcore vdd_core 0 ena_n ibias pbias_t nbias vtune vb ringp ringn vrep ring_core
+xcore vdd_core 0 ena_n ibias pbias_t nbias vtune vb ringp ringn vrep ibias pbias_t ring_core
 xbuf vdd_buffer 0 ena_n ibias ringp ringn clk_en clk_en_n phase clk clock_buffer
 
 cwb ibias 0 20f

@@ -21,7 +21,7 @@ ren en_src en 1k
 xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
 xptat vdd 0 present ena_n pbias pbias_t bias_ptat
 xota vdd 0 ena_n en 0 pbias vref vrep nbias bias_ota
-xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep ring_core
+xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
 cwp outp 0 5f
 cwn outn 0 5f
 

@@ -29,7 +29,7 @@ iinj 0 nbias dc 0 ac 0
 
 * the ring sits at its balanced operating point, not oscillating; that is
 * acceptable here, since its loads still present their gates to nbias
-xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep ring_core
+xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
 
 * bias nodes start near their values; .nodeset, since the operating point ignores .ic
 .nodeset v(pbias)={vdd-0.55} v(pbias_t)={vdd-0.55} v(vrep)=0.3

@@ -76,13 +76,36 @@ xvl vok ena_n vdd vdd sg13_lv_pmos w=0.15u l=100u
 xvi vok vnone vss vss sg13_lv_nmos w=1u l=0.5u
 xvc vok ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* present = det and vok, long devices against crowbar while det slews
-xnd1 present_n det vdd vdd sg13_lv_pmos w=0.15u l=1u
-xnd2 present_n vok vdd vdd sg13_lv_pmos w=0.15u l=1u
-xnd3 present_n det nd vss sg13_lv_nmos w=0.15u l=1u
+* det and vok, long devices against crowbar while det slews
+xnd1 raw_n det vdd vdd sg13_lv_pmos w=0.15u l=1u
+xnd2 raw_n vok vdd vdd sg13_lv_pmos w=0.15u l=1u
+xnd3 raw_n det nd vss sg13_lv_nmos w=0.15u l=1u
 xnd4 nd vok vss vss sg13_lv_nmos w=0.15u l=1u
-xpr1 present present_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpr2 present present_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xra1 raw raw_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xra2 raw raw_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* loss delay
+* once clk runs, a reference that drops out for less than about 0.3 us, as
+* det does for about 0.1 us when vdd steps down and the ibias pin lags it,
+* must not restart the sequence, so lost charges slowly from a leaker-sized
+* source and is cleared at once; while clk is held, and with en low, lost
+* follows at once, so the start and disable sequences keep their timing
+* the source is 20u rather than a 100u leaker, whose channel charge, dumped
+* on lost through the switch, lifted lost most of the way in one step; this
+* one lifts it by about 0.15 V
+xls ls vss vdd vdd sg13_lv_pmos w=0.15u l=20u
+xlp lost raw ls vdd sg13_lv_pmos w=0.15u l=0.13u
+xln lost raw vss vss sg13_lv_nmos w=0.3u l=0.13u
+xlk lost vss cap_cmim w=10u l=10u
+xlf lost ena vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlh lh clk_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlr lost raw lh vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* present, long devices against crowbar while lost rises
+xpr1 present lost vss vss sg13_lv_nmos w=0.15u l=1u
+xpr2 present lost vdd vdd sg13_lv_pmos w=0.3u l=1u
+xpn1 present_n present vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpn2 present_n present vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * loop timer, a leaker-sized current into a capacitor from the reference present
 * it holds the replica loop off until pbias, which starts from vss, has settled

@@ -370,13 +370,15 @@ vline metal4 -6.5 2.15 [expr {[dict get $below outp] + 0.15}]
 pad via3 -6.5 [dict get $below outp]
 
 # unit array: two columns of eighteen rows, dummies in the first and last
-set array_x {A 58.7 B 64.1}
-set bus_offset {cs1 -2.1 pbias -1.5 pbias_t -0.9 cs2 -0.3 cs3 0.3 cs4 0.9 csr 1.5 vdds 2.1}
+# the diodes' gate-drain nodes (pbias, pbias_t) have their own buses left of
+# each column, apart from the tails' gate lines, which are filtered outside
+set array_x {A 59.3 B 65.9}
+set bus_offset {pbias_t -3.3 pbias -2.7 cs1 -2.1 pbias_line -1.5 pbias_t_line -0.9 cs2 -0.3 cs3 0.3 cs4 0.9 csr 1.5 vdds 2.1}
 set array_y0 2.6
 set array_pitch 1.4
-rect nwell 56.05 0.3 66.75 28.6
+rect nwell 56.65 0.3 68.55 28.6
 foreach y {1.1 27.8} {
-    tie nsd nsc 56.4 [expr {$y - 0.5}] 66.4 [expr {$y + 0.5}]
+    tie nsd nsc 57.0 [expr {$y - 0.5}] 68.2 [expr {$y + 0.5}]
     foreach {column_name x} $array_x {
         stack [expr {$x + 2.1}] $y 1 3 0.3 0.5
     }
@@ -419,7 +421,15 @@ foreach unit_entry $units {
     if {$tail eq "dummy"} {
         rect metal2 [expr {$x - 2.29}] [expr {$y - 0.5}] [expr {$x + 2.29}] [expr {$y - 0.015}]
         rect metal2 [expr {$x + 1.79}] [expr {$y - 0.5}] [expr {$x + 2.29}] [expr {$y + 0.52}]
+    } elseif {$tail eq "diode"} {
+        # drain stub left to the diode bus, gate joined to the drain on metal2
+        set bus [expr {$x + [dict get $bus_offset $drain]}]
+        rect metal2 [expr {$bus - 0.15}] [expr {$y - 0.5}] [expr {$x - 2.29}] [expr {$y - 0.015}]
+        rect metal2 [expr {$x - 2.29}] [expr {$y - 0.5}] [expr {$x - 1.75}] [expr {$y + 0.52}]
+        pad via2 $bus $stub_y
+        rect metal2 [expr {$x + 1.95}] [expr {$y - 0.5}] [expr {$x + 2.29}] [expr {$y - 0.015}]
     } else {
+        set gate ${gate}_line
         set bus [expr {$x + [dict get $bus_offset $drain]}]
         rect metal2 [expr {$x - 2.29}] [expr {$y - 0.5}] [expr {$bus + 0.15}] [expr {$y - 0.015}]
         pad via2 $bus $stub_y
@@ -430,10 +440,11 @@ foreach unit_entry $units {
 }
 
 # metal4 across the array: tails from the ring, bias lines, vdds to the switch
-set switch_x 70.6
+set switch_x 72.4
 set switch_y 13.4
 set across [list cs1 [dict get $below cs1] cs2 [dict get $below cs2] cs4 [dict get $below cs4] \
-    cs3 [dict get $below cs3] csr [dict get $below csr] pbias 10.4 pbias_t 11.0 vdds [expr {$switch_y - 1.8}]]
+    cs3 [dict get $below cs3] csr [dict get $below csr] pbias_line 10.4 pbias_t_line 11.0 \
+    vdds [expr {$switch_y - 1.8}] pbias 12.2 pbias_t 12.8]
 foreach {net y} $across {
     set left [expr {[dict get $array_x A] + [dict get $bus_offset $net]}]
     set right [expr {[dict get $array_x B] + [dict get $bus_offset $net]}]
@@ -449,11 +460,12 @@ foreach {net y} $across {
         pad via3 [expr {$x + [dict get $bus_offset $net]}] $y
     }
 }
-port_label pbias metal3 [expr {[dict get $array_x A] - 1.5}] 14.0
-port_label pbias_t metal3 [expr {[dict get $array_x A] - 0.9}] 14.0
+foreach net {pbias pbias_t pbias_line pbias_t_line} {
+    port_label $net metal3 [expr {[dict get $array_x A] + [dict get $bus_offset $net]}] 14.0
+}
 
 # supply switch in its own well on vdd
-rect nwell 69.0 [expr {$switch_y - 3.0}] 72.2 [expr {$switch_y + 1.6}]
+rect nwell [expr {$switch_x - 1.6}] [expr {$switch_y - 3.0}] [expr {$switch_x + 1.6}] [expr {$switch_y + 1.6}]
 tie nsd nsc [expr {$switch_x - 1.0}] [expr {$switch_y - 2.7}] [expr {$switch_x + 1.0}] [expr {$switch_y - 1.7}]
 place switch $switch $switch_x $switch_y
 foreach offset {-0.51 0.51} {
