@@ -83,7 +83,9 @@ run folder each under /tmp/bias.
      - 59.8
      - 9.04
 
-The clock no longer stops, and after each step the period is within 0.5 %
+At slow_cold the kept design gives 110.6 % and 12.3 % (run15), the longest
+period 222 ns against 105.5 ns settled, and the clock does not stop there
+either. fast_hot was not run. The clock no longer stops, and after each step the period is within 0.5 %
 of its settled value after about six cycles. The rows are still missed.
 The largest deviation (+60 % at 1.20 to 1.08 V, -17 % on the steps up)
 lasts three to four cycles and comes from the replica loop. At the step
@@ -99,3 +101,11 @@ cycles, startup_overshoot 5.7 %, startup_short_pulse 47.0 %, disabled_ua
 0.012 uA, clk_noref_v 82 uV and noref_supply_ua 0.88 uA, against 16.9
 cycles, 0.5 % and 49.5 % before. The lines' capacitors slow the bias
 settling at enable.
+
+The other benches at typical with the kept design: clock gives 8.147 MHz,
+duty 49.77 to 49.88 % and swing 100.2 % (run12), and supply_pushing is
+1.02 % (run13), and power is 16.89 uW at 7.999 MHz (run14). The unit array of the drawn core is 1.8 um wider for the
+two diode buses, and the core's area is 2825.8 um2 against 2763.1 um2;
+``signoff run`` on the core configuration passes (DRC, LVS, the layout
+fault and the sweep rows, tune_low 6.80 MHz at worst and tune_high
+10.04 MHz at worst), and the own rule script reports no violation.
