@@ -10,15 +10,19 @@ vsup_ptat vdd vdd_ptat 0
 vsup_ota vdd vdd_ota 0
 vsup_core vdd vdd_core 0
 vsup_buffer vdd vdd_buffer 0
+vsup_filter vdd vdd_filter 0
 
 xen vdd_enable 0 en ibias vref phase ena ena_n present run run_n clk_en clk_en_n enable_control
-xptat vdd_ptat 0 present ena_n ibias pbias_t bias_ptat
-xota vdd_ota 0 ena_n run run_n ibias vref vrep nbias bias_ota
-xcore vdd_core 0 ena_n ibias pbias_t nbias vtune vb ringp ringn vrep ibias pbias_t ring_core
-xbuf vdd_buffer 0 ena_n ibias ringp ringn clk_en clk_en_n phase clk clock_buffer
+xptat vdd_ptat 0 present ena_n pbias_line pbias_t bias_ptat
+xota vdd_ota 0 ena_n run run_n pbias_line vref vrep nbias bias_ota
+xcore vdd_core 0 ena_n ibias pbias_t nbias vtune vb ringp ringn vrep pbias_line pbias_t_line ring_core
+xbuf vdd_buffer 0 ena_n pbias_line ringp ringn clk_en clk_en_n phase clk clock_buffer
+xfilter vdd_filter 0 ena_n clk_en clk_en_n ibias pbias_t pbias_line pbias_t_line bias_filter
 
 cwb ibias 0 20f
 cwt pbias_t 0 10f
+cwl pbias_line 0 20f
+cwlt pbias_t_line 0 10f
 cwp ringp 0 5f
 cwn ringn 0 5f
 cwe ena 0 10f
@@ -48,7 +52,7 @@ cwire clk 0 10f
 .option method=gear reltol=1e-4
 
 .control
-save v(clk) v(vdd) i(vsup_enable) i(vsup_ptat) i(vsup_ota) i(vsup_core) i(vsup_buffer)
+save v(clk) v(vdd) i(vsup_enable) i(vsup_ptat) i(vsup_ota) i(vsup_core) i(vsup_buffer) i(vsup_filter)
 tran 0.5n 2.8u
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 
@@ -58,7 +62,7 @@ meas tran t11 when v(clk)=vmid rise=11 td=0.8u
 let freq = 10e-6/(t11 - t1)
 echo "freq_mhz = $&freq"
 let total = 0
-foreach block enable ptat ota core buffer
+foreach block enable ptat ota core buffer filter
   meas tran current avg i(vsup_$block) from=t1 to=t11
   let current_ua = 1e6*current
   let total = total + current_ua

@@ -66,8 +66,8 @@ names the bench, row or test of this project that covers it.
      - Every branch is switched at its source and the OTA output is isolated
        from nbias. No node is pulled to a rail through a device that can
        conduct backwards.
-     - startup bench prints disabled_ua, and tests/powerdown.tcl bounds it
-       to 0.5 uA at every corner after the sign-off run
+     - own row disabled_ua (startup bench, at most 0.5 uA) at every
+       corner
    * - DR7
      - The start-up count passes a ring that never starts, counts from t = 0
        on a supply ramp, and runs only at nominal vtune.
@@ -84,8 +84,8 @@ names the bench, row or test of this project that covers it.
      - A reference-present detector in enable_control holds clk low, and
        also gates the start of bias_ptat and bias_ota, which otherwise ran
        without a reference (see the note on bias blocks).
-     - startup bench prints clk_noref_v; tests/powerdown.tcl bounds it at
-       every corner
+     - own rows clk_noref_v (at most 0.1 V) and noref_supply_ua (at most
+       1.0 uA) on the startup bench at every corner
    * - DR9
      - Disconnecting ibias at the pin lets the sink pull it to 0 V, and the
        pbias gate load then overshoots at enable.
@@ -193,12 +193,14 @@ names the bench, row or test of this project that covers it.
        known.
      - costs trust
      - The startup bench prints the bias nodes 10 ns before en, and every
-       one sits at its parked level. The other benches now start with every
-       source at zero and reach their operating point directly at every
-       corner, which the new latches had made necessary. The startup bench
-       still reaches its first operating point through the transient
-       fallback at slow_cold, with every node at its parked level before en.
-     - startup bench (parked levels printed before en)
+       one sits at its parked level. The other benches start from a forced
+       enabled state (benches/enabled_state.spice sets clk_en and holds each
+       ring stage off balance), so that the ring runs at once on settled bias
+       lines, which the latches had made necessary. The startup bench still
+       reaches its first operating point through the transient fallback at
+       slow_cold, with every node at its parked level before en.
+     - startup bench (parked levels printed before en); every other
+       whole-circuit bench through its enabled-state initial conditions
    * - DR20
      - A park of nbias held while en is low needs the reference to flow,
        above the disabled bound, and applied at the en edge it meets pbias
