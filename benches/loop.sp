@@ -36,7 +36,7 @@ iinj 0 nbias dc 0 ac 0
 
 * the ring sits at its balanced operating point, not oscillating; that is
 * acceptable here, since its loads still present their gates to nbias
-xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep ring_core
+xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
 
 * gmin and source stepping fail at some cold corners; a shunt of 100 GOhm on
 * every node lets the operating point converge and moves the margins by less
