@@ -54,6 +54,7 @@ let nbias_op = v(nbias)
 let out_op = v(xota.out)
 let vrep_op = v(vrep)
 let out_low = v(xrail.out)
+let nbias_high = v(nbias_rail)
 echo "nbias_v = $&nbias_op"
 echo "ota_out_v = $&out_op"
 echo "vrep_v = $&vrep_op"
@@ -66,12 +67,21 @@ let out_high = v(xrail.out)
 alter vrail dc = 0.05
 let out_op = {$oplot}.out_op
 let out_low = {$oplot}.out_low
+let nbias_high = {$oplot}.nbias_high
+let nbias_op = {$oplot}.nbias_op
 let headroom = out_op - out_low
 if out_high - out_op < headroom
   let headroom = out_high - out_op
 end
+
+* with the output low the stage's nmos is off, so the rail copy's nbias is
+* the highest the stage reaches; the loop rails there before the amplifier does
+if nbias_high - nbias_op < headroom
+  let headroom = nbias_high - nbias_op
+end
 echo "ota_low_v = $&out_low"
 echo "ota_high_v = $&out_high"
+echo "nbias_high_v = $&nbias_high"
 echo "headroom_v = $&headroom"
 
 * voltage injection

@@ -31,8 +31,13 @@ unity-gain frequency at -40 C, where the loop is fastest. The stage draws
 The loop bench gained a second bias_ota whose replica input is held 50 mV
 above and then below vref. Its output then sits at the lowest and highest
 value that the amplifier reaches at that corner with its inputs at their
-working level. The own row amplifier_headroom takes the working output's
-distance from the nearer of the two (at least 0.1 V). The loop rows
+working level. With the output low the copy's NMOS is off, so its nbias is
+the highest that the output stage reaches. The own row amplifier_headroom
+takes the least of the working output's distance from either end and of
+nbias's distance below that reach (at least 0.1 V). The reach was added
+after a run at ss, 105 C, passives bcs, 1.08 V, where the loop railed on the
+stage's reach (loop gain -14 dB at dc, vrep 0.3067 V) with the output still
+0.103 V above the amplifier's floor. The loop rows
 replica_regulation, amplifier_headroom, gain_margin and phase_margin_crossings
 run at each process corner at -40 and 105 C and at 1.08 and 1.32 V.
 
@@ -61,8 +66,11 @@ Worst value over the points of each set.
 | gain margin, 12 points        | 12.7 dB         | 16.2 dB         |
 |                               | (ff, -40 C)     | (ss, -40 C)     |
 +-------------------------------+-----------------+-----------------+
-| headroom, 12 points           | 0.049 V         | 0.148 V         |
-|                               | (ff, -40 C)     | (ss, -40 C)     |
+| amplifier output from its     | 0.049 V         | 0.148 V         |
+| ends, 12 points               | (ff, -40 C)     | (ss, -40 C)     |
++-------------------------------+-----------------+-----------------+
+| nbias below the stage's       |                 | 0.040 V         |
+| reach, 12 points              |                 | (ff, 105 C)     |
 +-------------------------------+-----------------+-----------------+
 | ss, 105 C, 1.08 V: vrep,      | 0.323 V,        | 0.2997 V,       |
 | headroom                      | 0.041 V         | 0.303 V         |
@@ -76,8 +84,18 @@ Worst value over the points of each set.
 
 At the six crossings of the crossings configuration, each at 1.08 and
 1.32 V, the new stage holds vrep at 0.2977 to 0.2997 V with at least
-65.3 degrees of phase margin, 18.1 dB of gain margin and 0.156 V of
-headroom.
+65.3 degrees of phase margin, 18.1 dB of gain margin and 0.156 V between
+the amplifier output and its ends.
+
+The stage's reach is short at 105 C. nbias sits 0.040 V below it at ff,
+105 C, 1.08 V and 0.063 V at ss, 105 C, 1.08 V, so amplifier_headroom is
+missed at five of the twelve points, and at ss, 105 C with the passives at
+bcs and 1.08 V the loop rails (vrep 0.3067 V, nbias 0.907 V against a reach
+of 0.908 V). A seventh unit held that case (vrep 0.300 V, loop gain 21 dB at
+dc) but raised the output to 0.717 V at ss, -40 C, 1.08 V (0.097 V below
+the amplifier's top), and the operating point at typical, -40 C no longer
+converged. A stage with more reach at 105 C and no more gain at -40 C is
+still needed.
 
 At typical the clock bench gives 8.18 MHz with a duty of 49.8 to 49.9 %,
 and the supply bench 0.79 % of pushing from 1.08 to 1.32 V, against 1.05 %
