@@ -97,11 +97,13 @@ the amplifier's top), and the operating point at typical, -40 C no longer
 converged. A stage with more reach at 105 C and no more gain at -40 C is
 still needed.
 
-At typical the clock bench gives 8.18 MHz with a duty of 49.8 to 49.9 %,
-and the supply bench 0.79 % of pushing from 1.08 to 1.32 V, against 1.05 %
+At typical the clock bench gives 8.15 MHz with a duty of 49.8 to 49.9 %,
+and the supply bench 0.77 % of pushing from 1.08 to 1.32 V, against 1.05 %
 before (schematic blocks with the extracted core, ``signoff sim`` clock and
-supply at typical).
+supply at typical, with the filtered tail bias lines).
 
-The startup bench at typical gives 16.6 cycles, an overshoot of 1.0 % and a
-shortest pulse of 49.3 % of the period, and the supply bench gives 1.01 %
-of pushing at slow_cold and 0.80 % at fast_hot (1.08 and 1.34 % before).
+Before the tail bias lines were filtered, the new stage gave 16.6 cycles on
+the startup bench at typical and 16.0 at fast_hot, a shortest pulse of
+49.3 and 48.7 % of the period, and 1.01 % of pushing at slow_cold and
+0.80 % at fast_hot (1.08 and 1.34 % before). Those runs were not repeated
+with the filtered lines.
