@@ -54,7 +54,7 @@ xlk2 det lg vss vss sg13_lv_nmos w=0.15u l=4u
 * conducting below threshold; 0.1 to 0.2 uA, well below the reference, so an
 * ibias that arrives after en still raises det, and behind a short switch to
 * keep det light
-xpu pu ena_n vsd vsd sg13_lv_pmos w=0.15u l=30u
+xpu pu ena_n vsd vsd sg13_lv_pmos w=0.15u l=6u
 xps pbias det pu vsd sg13_lv_pmos w=0.15u l=0.5u
 
 * clears det while disabled
@@ -96,7 +96,7 @@ xra2 raw raw_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xls ls vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 xlp lost raw ls vdd sg13_lv_pmos w=0.15u l=0.13u
 xln lost raw vss vss sg13_lv_nmos w=0.3u l=0.13u
-xlk lost vss cap_cmim w=10u l=10u
+xlc lost vss cap_cmim w=10u l=10u
 xlf lost ena vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xlh lh clk_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xlr lost raw lh vdd sg13_lv_pmos w=0.3u l=0.13u
