@@ -20,14 +20,14 @@ ren en_src en 1k
 * to vdd with no dc path, leave the operating point unsolved
 xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
 xptat vdd 0 present ena_n pbias pbias_t bias_ptat
-xota vdd 0 ena_n en 0 pbias vref vrep nbias_ota bias_ota
+xota vdd 0 ena_n en 0 pbias vref vrep nbias_ota pbias_t bias_ota
 
 * amplifier rails
 * a second amplifier with its replica input held 50 mV off vref, about five
 * times the regulation window, so that its output sits at the end it can reach
 * at this corner with the inputs at their working level
 vrail vrep_rail vref dc 0.05
-xrail vdd 0 ena_n en 0 pbias vref vrep_rail nbias_rail bias_ota
+xrail vdd 0 ena_n en 0 pbias vref vrep_rail nbias_rail pbias_t bias_ota
 
 * loop broken between the output stage and the loads,
 * with series voltage and shunt current injection

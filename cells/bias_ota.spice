@@ -1,5 +1,5 @@
 * replica-bias amplifier and nbias output stage
-.subckt bias_ota vdd vss ena_n run run_n pbias vref vrep nbias
+.subckt bias_ota vdd vss ena_n run run_n pbias vref vrep nbias pbias_t
 
 * supply switch
 * 0.3u long to cut its leakage while disabled; it drops a few mV at 2.5 uA
@@ -55,8 +55,10 @@ xm2c out mir m2 vss sg13_lv_nmos w=3u l=0.5u
 * the nulling resistor (75 um, about 220 kohm) puts the zero near the
 * unity-gain frequency at -40 C, where the loop is fastest; at 45 um the phase
 * margin was 54 degrees at ff, -40 C
+* the capacitor is 16 um square rather than 14 um, because the wider stage
+* nmos raised the unity-gain frequency at ff, -40 C and left 55 degrees there
 xrz out rz vss rhigh w=0.5u l=75u
-xcm rz vrep cap_cmim w=14u l=14u
+xcm rz vrep cap_cmim w=16u l=16u
 
 * vrep clamp
 * at enable vrep rises toward vdd before nbias arrives, and the miller capacitor
@@ -64,20 +66,32 @@ xcm rz vrep cap_cmim w=14u l=14u
 * vref and is off in operation
 xcl vss vref vrep vrep sg13_lv_pmos w=1u l=0.5u
 
+* output stage supply, open until run
+* with en high and no reference, pbias_t only drifts up to the supply through
+* its filter, and the ptat units would pour over 1 uA into the held nbias
+* 2u wide, because its drop comes off the stage's reach at 1.08 V, where the
+* units already run near the edge of saturation at 105 C
+xsu vdsu run_n vdd vdd sg13_lv_pmos w=2u l=0.3u
+
 * output stage
 * current units into the load diode, less what the nmos on the amplifier
 * output takes away; the nmos gate and the output are both referred to vss,
 * so a supply step moves neither, and the output only has to follow the
 * nmos threshold over the corners
-* six units, because five leave the diode short of the 1.2 uA it needs at
-* ff and 105 C; 0.15/6 keeps the stage's gain low enough at -40 C
-xu1 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
-xu2 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
-xu3 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
-xu4 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
-xu5 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
-xu6 nbias pbias vdds vdd sg13_lv_pmos w=0.5u l=4u
-xcs nbias out vss vss sg13_lv_nmos w=0.15u l=6u
+* three constant and four ptat units, since the diode needs more current
+* when hot; six constant units ended 40 mV under the load's need at ff, 105 C,
+* and a seventh left the output 0.1 V from its top at ss, -40 C
+xu1 nbias pbias vdsu vdd sg13_lv_pmos w=0.5u l=4u
+xu2 nbias pbias vdsu vdd sg13_lv_pmos w=0.5u l=4u
+xu3 nbias pbias vdsu vdd sg13_lv_pmos w=0.5u l=4u
+xut1 nbias pbias_t vdsu vdd sg13_lv_pmos w=0.5u l=4u
+xut2 nbias pbias_t vdsu vdd sg13_lv_pmos w=0.5u l=4u
+xut3 nbias pbias_t vdsu vdd sg13_lv_pmos w=0.5u l=4u
+xut4 nbias pbias_t vdsu vdd sg13_lv_pmos w=0.5u l=4u
+* 0.25/6, so it can take the larger hot current below the amplifier's top;
+* with seven units 0.15/6 put the output at 0.66 V at ss, 105 C, and 0.3/6 cut the phase
+* margin at ff, -40 C to 53 degrees
+xcs nbias out vss vss sg13_lv_nmos w=0.25u l=6u
 
 * two ring loads in series
 xd1 nbias nbias dmid vss sg13_lv_nmos w=0.15u l=3u
