@@ -14,7 +14,7 @@ vsup_filter vdd vdd_filter 0
 
 xen vdd_enable 0 en ibias vref phase ena ena_n present run run_n clk_en clk_en_n enable_control
 xptat vdd_ptat 0 present ena_n pbias_line pbias_t bias_ptat
-xota vdd_ota 0 ena_n run run_n pbias_line vref vrep nbias bias_ota
+xota vdd_ota 0 ena_n run run_n pbias_line vref vrep nbias pbias_t_line bias_ota
 xcore vdd_core 0 ena_n ibias pbias_t nbias vtune vb ringp ringn vrep pbias_line pbias_t_line ring_core
 xbuf vdd_buffer 0 ena_n pbias_line ringp ringn clk_en clk_en_n phase clk clock_buffer
 xfilter vdd_filter 0 ena_n clk_en clk_en_n ibias pbias_t pbias_line pbias_t_line bias_filter

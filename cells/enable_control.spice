@@ -54,7 +54,7 @@ xlk2 det lg vss vss sg13_lv_nmos w=0.15u l=4u
 * conducting below threshold; 0.1 to 0.2 uA, well below the reference, so an
 * ibias that arrives after en still raises det, and behind a short switch to
 * keep det light
-xpu pu ena_n vsd vsd sg13_lv_pmos w=0.15u l=6u
+xpu pu ena_n vsd vsd sg13_lv_pmos w=0.15u l=30u
 xps pbias det pu vsd sg13_lv_pmos w=0.15u l=0.5u
 
 * clears det while disabled

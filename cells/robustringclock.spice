@@ -6,7 +6,7 @@ xen vdd vss en ibias vref phase ena ena_n present run run_n clk_en clk_en_n enab
 * the ptat loop's start kick waits for the reference-present signal, so that
 * without a reference it does not run
 xptat vdd vss present ena_n pbias_line pbias_t bias_ptat
-xota vdd vss ena_n run run_n pbias_line vref vrep nbias bias_ota
+xota vdd vss ena_n run run_n pbias_line vref vrep nbias pbias_t_line bias_ota
 xcore vdd vss ena_n ibias pbias_t nbias vtune vb ringp ringn vrep pbias_line pbias_t_line ring_core
 xbuf vdd vss ena_n pbias_line ringp ringn clk_en clk_en_n phase clk clock_buffer
 xfilter vdd vss ena_n clk_en clk_en_n ibias pbias_t pbias_line pbias_t_line bias_filter
