@@ -17,10 +17,12 @@ xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 
 .control
 save v(clk)
-* 1 ns steps at most; with 2 ns, ngspice now and then accepted a wrong
+* 0.5 ns steps at most; with 2 ns, ngspice now and then accepted a wrong
 * point in which the reference detector's high-impedance nodes went 0.2 to
-* 0.6 V below vss, and clk stopped for 1.6 us while the timers ran again
-tran 1n 1u
+* 0.6 V below vss, and clk stopped for 1.6 us while the timers ran again,
+* and with 1 ns it lost its time step on the en pin when the en latch
+* switched at a clk edge (slow_cold, and typical with 10 fF on the pin)
+tran 0.5n 1u
 set wr_singlescale
 set wr_vecnames
 wrdata staircase.txt v(clk)

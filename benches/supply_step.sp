@@ -4,13 +4,14 @@ RobustRingClock supply_step: clk periods through supply steps and ripple
 .include benches/ibias_sink.spice
 .include benches/harness.spice
 
-* every corner runs the same supply sequence, which spans the range, while
-* the corner sets process, temperature and passives
-* 1.20 V to settle, then steps of 120 mV in 10 ns: down to 1.08, up to 1.20,
+* the sequence runs around the mid-range supply {vdd}, which the rows set to
+* 1.20 V at every corner while the corner sets process, temperature and
+* passives, so that the steps span the whole range
+* {vdd} to settle, then steps of 120 mV in 10 ns: down to 1.08, up to 1.20,
 * up to 1.32, down to 1.20, each held 2.5 us, then 50 mV peak to peak at
 * 1 MHz around 1.20 V for 2.5 us
-vstep vstep 0 pwl(0 1.2 1.2u 1.2 1.21u 1.08 3.7u 1.08 3.71u 1.2
-+ 6.2u 1.2 6.21u 1.32 8.7u 1.32 8.71u 1.2)
+vstep vstep 0 pwl(0 {vdd} 1.2u {vdd} 1.21u {vdd-0.12} 3.7u {vdd-0.12} 3.71u {vdd}
++ 6.2u {vdd} 6.21u {vdd+0.12} 8.7u {vdd+0.12} 8.71u {vdd})
 vripple vdd vstep sin(0 25m 1meg 11.2u)
 
 * segment marker for scripts/supply_step.tcl, not part of the circuit:

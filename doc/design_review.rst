@@ -6,7 +6,13 @@ a second reading of the plan and the specification added two cases (DR13 and
 DR14). The first circuit was then reviewed from its netlists, sign-off logs
 and waveforms, and the changed plan read once more, which gave DR15 to DR24.
 Each case below was worked through at its worst corner. The last column
-names the bench, row or test of this project that covers it.
+names the bench, row or test of this project that covers it. The drawn
+design was reviewed once more after its core, model, faults, sweeps and
+datasheet were built, from a clean CI run, the plots, the notes, the cells
+and the layout script, with five runs of its own (an en fall swept before a
+clk edge, supply steps on the whole circuit and on the current-starved ring
+used today, the sweep bench on the core with the kit's pre-layout device
+parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +132,8 @@ names the bench, row or test of this project that covers it.
        and 1.08 V, and compensation sized for the higher replica gain at
        slow_cold.
      - supply bench at every corner (1.08 to 1.32 V); own rows
-       replica_regulation (1.08 and 1.32 V) and stage_headroom (1.08 V) at
-       every corner
+       replica_regulation and amplifier_headroom at both ends of
+       temperature and supply at every corner (see DR30)
    * - DR14
      - Temperature compensation judged only at vtune 0.65 V, where the
        varactor term cancels; at 0.3 and 1.0 V the PTAT share
@@ -239,3 +245,94 @@ names the bench, row or test of this project that covers it.
        has fallen, and clk_en changes only while clk is low.
      - own row startup_short_pulse, with an en fall 10 ns after a clk rising
        edge found in the same run
+   * - DR25
+     - The extracted view on which the tuning rows pass lacks the varactors'
+       gate-to-contact capacitance. With the kit's pre-layout device
+       parasitics on the same netlist, tune_high is 8.37 to 8.79 MHz over the
+       corners against at least 9.0.
+     - blocks tune_high
+     - Not fixed yet. A second extraction view with the device parasitics,
+       and a tuning law with margin in both views.
+     - none yet
+   * - DR26
+     - A supply step inside the range stopped clk. vdd 1.20 to 1.08 V in
+       10 ns at vtune 0.65 V gave one clk period of 1.89 us at typical
+       (122 ns settled), because pbias and pbias_t sat on capacitance to
+       vss, every tail's Vsg followed the step, the detector's unit fell
+       below its leaker and the enable sequence restarted.
+     - breaks the product
+     - The tails' lines are split from the input diodes' node by a 5.3 MOhm
+       rhigh and held against vdd by MIM capacitors (bias_filter), with a
+       bypass until clk is released. present ignores a dropout shorter than
+       about 0.3 us once clk runs. The replica loop's output stage drives
+       nbias from current units on those lines less an NMOS referred to
+       vss, so a step moves neither. The last CI run gives SS_FIGS, and
+       RP_FIGS under 50 mV at 1 MHz (schematic blocks with the extracted
+       core, see the note on the clock stop).
+     - own rows supply_step_pct and supply_ripple_pct at every corner
+       (supply_step bench)
+   * - DR27
+     - The en latch is transparent while clk is low, so an en fall 2 to 5 ns
+       before a rising edge powers the ring and buffer down at once and
+       gives a clk pulse of 2 to 5 ns.
+     - breaks a mode (disable)
+     - Not fixed yet. Power down only after clk_en has fallen, with the en
+       fall swept over a whole period.
+     - none yet (the startup bench tries one en fall, 10 ns after a rising
+       edge)
+   * - DR28
+     - The load array has no dummy rows, each cell's two loads sit in
+       different rows, the replica's units sit in the middle row only, and
+       each tail's constant and PTAT units lie in separate columns.
+     - costs margin on duty and replica matching
+     - Not fixed yet. Dummy rows, loads in common centroid, replica units
+       around the centre, each tail's shares centred.
+     - none yet
+   * - DR29
+     - This table claimed coverage and figures that the files no longer
+       supported (DR6, DR8, DR14, DR16 and DR19).
+     - costs trust
+     - Those rows now name their present coverage and the last CI run's
+       figures.
+     - reading this table against the last CI run
+   * - DR30
+     - stage_headroom passed at ss, 105 C, 1.08 V (0.228 V) while the loop
+       railed there (vrep 0.323 V). The NMOS run switch capped the
+       amplifier output near vdd less a threshold, and the loop also railed
+       at ff, -40 C, 1.32 V (vrep 0.2885 V).
+     - costs trust; blocked replica_regulation at two crossings
+     - The output stage is three constant and four PTAT current units into
+       the load diode less an NMOS on the amplifier output, behind a
+       transmission-gate run switch. amplifier_headroom replaces
+       stage_headroom: the amplifier output's distance from either end of
+       its range and nbias's distance below the stage's reach, from a copy
+       of the amplifier driven 50 mV off vref either way. The last CI run
+       gives HR_FIGS. At 1.08 V in the crossings the headroom is 0.088 V at
+       slow_hot and 0.055 V at ss, 105 C with passives bcs while the loop
+       still regulates (listed in signoff/pending).
+     - own rows replica_regulation, amplifier_headroom, gain_margin and
+       phase_margin_crossings at -40 and 105 C and at 1.08 and 1.32 V at
+       every corner (loop bench)
+   * - DR31
+     - With vref at 0 V and ibias present the supply current is neither
+       printed nor bounded.
+     - costs margin on a mode (reference absent)
+     - Not fixed yet.
+     - none yet
+   * - DR32
+     - The model's supply coefficient was fitted 0.4 us after a 0.6 us
+       supply ramp, which gave 2.2 % of pushing at typical against 1.06 %
+       on the transistors.
+     - costs the model's truth for the supply
+     - kd is fitted from five settled supply runs (1.08 to 1.32 V), each
+       checked settled, and the model bench prints the model's pushing
+       beside the transistors'. The last CI run gives MP_FIGS points of
+       difference.
+     - own row model_pushing at every corner (model bench)
+   * - DR33
+     - temperature_span is missed (18.8 % at typical) because the
+       varactors' C-V step sits on the nominal vtune.
+     - blocks temperature_span
+     - Not fixed yet. Varactors on staggered thresholds, drawn and
+       extracted again (listed in signoff/pending).
+     - temperature_span row

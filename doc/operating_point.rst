@@ -82,6 +82,8 @@ load capacitors: 1.25 at typical, 1.48 at slow_cold and 1.13 at fast_hot.
 Those capacitors are gone from the drawn core, so the bench no longer
 measures k.
 
-At 1.08 V the output stage keeps at least 0.15 V across its PMOS at every
-corner (own row stage_headroom, loop bench), which is the case that railed
-the first loop at fast_hot.
+The replica amplifier's output stays at least 0.1 V from either end of its
+range, and nbias at least 0.1 V below the highest level that the output
+stage reaches, at both ends of temperature and supply at every corner (own
+row amplifier_headroom, loop bench). Railing there is what stopped the
+first loops at fast_hot and at the crossings.

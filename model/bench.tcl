@@ -141,7 +141,7 @@ proc bench::write_deck {template schedule path {model_parameters {}}} {
             {^ven en_src 0 .*$} "ven en_src 0 [pwl $schedule vdd]" \
             {^vtune vtune_src 0 .*$} "vtune vtune_src 0 [pwl $schedule vtune]" \
             {^vb vb_src 0 .*$} "vb vb_src 0 [pwl $schedule vb]" \
-            {^tran 1n .*$} "tran 1n $stop"] {
+            {^tran 0.5n .*$} "tran 0.5n $stop"] {
         if {[regsub -line $pattern $text $replacement text] != 1} {
             error "the deck has no line matching '$pattern'"
         }

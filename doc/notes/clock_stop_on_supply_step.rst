@@ -46,66 +46,76 @@ source kicks the leaker's mirror gate. Three details were met on the way:
   the pin rather than the line.
 - With the pull-up switched by present instead, the detector held det high
   with ibias absent and clk ran (clk_noref_v 1.21 V, noref_supply_ua
-  5.3 uA at typical, run 7 below).
+  5.3 uA at typical).
 
 Results
 -------
 
-Schematic blocks with the extracted core, ``signoff sim`` at typical, one
-run folder each under /tmp/bias.
+Each figure below is from one ``signoff sim`` run of the supply_step bench
+(schematic blocks with the extracted core, vtune 0.65 V), at typical unless
+a corner is named.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Change
+   * - Design
      - supply_step_pct
      - supply_ripple_pct
-   * - run0
-     - baseline
+   * - first drawn design
      - 1441.3
      - 12.95
-   * - run3
-     - rhigh 680 um, MIM to vdd, bypass; detector and pull-up on the line
+   * - rhigh 680 um, MIM to vdd, bypass, detector and pull-up on the line
      - 1432.3 (clk stopped)
      - 10.53
-   * - run5
-     - loss delay with the switch at vdd, pull-up switched by present
+   * - loss delay with its switch at vdd, pull-up switched by present
      - 57.0
      - 8.32
-   * - run6
-     - rhigh 1800 um, MIM 40 and 36 um, resistor bodies on vdd
+   * - rhigh 1800 um, MIM 40 and 36 um, resistor bodies over a well on vdd
      - 60.8
      - 8.87
-   * - run10
-     - detector and pull-up on the pin, fast loss while clk is held, MIM 30
-       and 26 um, 1 um bypass devices (kept)
-     - 59.8
-     - 9.04
+   * - detector and pull-up on the pin, loss at once while clk is held, MIM
+       30 and 26 um
+     - 59.8 (110.6 at slow_cold)
+     - 9.04 (12.3 at slow_cold)
+   * - the same with the output stage of bias_ota on current units (kept)
+     - 3.58 (4.29 at slow_cold, 2.32 at fast_hot)
+     - 1.45 (1.54 at slow_cold, 0.85 at fast_hot)
 
-At slow_cold the kept design gives 110.6 % and 12.3 % (run15), the longest
-period 222 ns against 105.5 ns settled, and the clock does not stop there
-either. fast_hot was not run. The clock no longer stops, and after each step the period is within 0.5 %
-of its settled value after about six cycles. The rows are still missed.
-The largest deviation (+60 % at 1.20 to 1.08 V, -17 % on the steps up)
-lasts three to four cycles and comes from the replica loop. At the step
-vrep falls from 0.30 to 0.21 V, nbias then falls from 0.646 to 0.546 V
-within 0.3 us and recovers after about 0.8 us. A 300 fF capacitor from the
-OTA output to its supply, tried outside the design, did not remove the dip.
-The line also follows only about 94 % of a step (pbias_line 9 mV above the
-diodes' node after 1.20 to 1.08 V, decaying with the filter's time
-constant), which moves the period by about 1 %.
+With the lines filtered the clock no longer stopped, but the first period
+after 1.20 to 1.08 V was still 60 % long. At the step vrep fell from 0.30 to
+0.21 V, because the amplifier output followed vdd through the old PMOS
+output stage and the Miller capacitor carried that into vrep, and nbias then
+sagged from 0.646 to 0.546 V for about 0.8 us. The output stage now drives
+nbias from current units on the filtered lines less an NMOS whose gate, the
+amplifier output, is referred to vss (see the note on the loop at the
+crossings), so a step moves neither, and the rows are met at every corner.
+The line follows about 94 % of a step (9 mV of 120 mV), which is worth about
+1 % of period.
 
-The startup bench at typical with the kept design (run11) gives 17.16
-cycles, startup_overshoot 5.7 %, startup_short_pulse 47.0 %, disabled_ua
-0.012 uA, clk_noref_v 82 uV and noref_supply_ua 0.88 uA, against 16.9
-cycles, 0.5 % and 49.5 % before. The lines' capacitors slow the bias
-settling at enable.
+Reference absent
+----------------
 
-The other benches at typical with the kept design: clock gives 8.147 MHz,
-duty 49.77 to 49.88 % and swing 100.2 % (run12), and supply_pushing is
-1.02 % (run13), and power is 16.89 uW at 7.999 MHz (run14). The unit array of the drawn core is 1.8 um wider for the
-two diode buses, and the core's area is 2825.8 um2 against 2763.1 um2;
-``signoff run`` on the core configuration passes (DRC, LVS, the layout
-fault and the sweep rows, tune_low 6.80 MHz at worst and tune_high
-10.04 MHz at worst), and the own rule script reports no violation.
+The lines' capacitors also slow the charging of the pin at enable when
+ibias is absent, since the pin and both lines start on vss and charge
+through the input diodes while every tail conducts below threshold. The
+detector then reads a reference for about 1 us, and at fast_hot that
+outlasts the loop timer, so run closes and the output stage's PTAT units
+drive nbias and the ring. noref_supply_ua (at most 1.0 uA) rose from
+0.79 uA to NOREF_FH uA at fast_hot in the last CI run and is listed in
+signoff/pending with the attempts made on it. A pull-up on the PTAT line
+while present is low helped (0.98 uA at fast_hot with the stronger pbias
+pull-up below) but left the loop, sweep, supply and model benches without an
+operating point once the output stage took PTAT units, so it was removed.
+The detector's pbias pull-up stays at 0.15/30 um. One five times stronger
+beat the ibias sink at slow_cold after a step from 1.32 to 1.20 V, where det
+stayed low and clk stopped for good, because the detector's unit only sees
+the sink's current less the pull-up's. The pull-up must stay below about a
+quarter of ibias at every corner.
+
+The startup bench at typical with the filtered lines and the old output
+stage gave 17.16 cycles, startup_overshoot 5.7 % and startup_short_pulse
+47.0 %, against 16.9 cycles, 0.5 % and 49.5 % before, because the lines'
+capacitors slow the bias settling at enable. The unit array of the drawn
+core is 1.8 um wider for the two diode buses, and ``signoff run`` on the
+core configuration passes (DRC, LVS, the layout fault and the sweep rows),
+with no violation from the own rule script.

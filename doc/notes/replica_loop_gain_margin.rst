@@ -22,7 +22,9 @@ gave more margin but moved vrep to 0.2897 V at fast_hot and 1.32 V, below the
 replica_regulation row. The loop bench now gives 13.1 dB at slow_cold,
 13.9 dB at typical and 13.2 dB at fast_hot, with 71 to 82 degrees of phase
 margin (schematic, ``signoff sim`` loop at each corner). The own row
-gain_margin (at least 10 dB) keeps this case.
+gain_margin (at least 10 dB) keeps this case. The later output stage on
+current units took the resistor back to 75 um, where its zero sits near the
+unity-gain frequency at -40 C (see the note on the loop at the crossings).
 
 The loop bench reads the margin from the largest loop gain at or beyond
 the first -180 degree crossing, so that a peak above the crossing is not

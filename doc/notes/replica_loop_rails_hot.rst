@@ -11,5 +11,7 @@ fast_hot and 1.08 V (loop bench in the sign-off run, schematic). Shorter
 loads raise the replica gain most at slow_cold, where the phase_margin row is
 judged with the rest. The own rows
 replica_regulation (vrep within 10 mV of vref at 1.08 and 1.32 V) and
-stage_headroom (at least 0.15 V across the output stage at 1.08 V) keep this
-case at every corner.
+stage_headroom (at least 0.15 V across the output stage at 1.08 V) kept this
+case at every corner. stage_headroom later passed where the loop railed,
+and amplifier_headroom replaced it (see the note on the loop at the
+crossings).

@@ -11,8 +11,9 @@ frequency with vtune. A differential-to-single-ended amplifier and an inverter
 make the CMOS clock.
 
 ```
- ibias ──► input diode ──pbias──────────────────────────► every tail
-              └──► bias_ptat ──pbias_t (PTAT share)──────► every tail
+ ibias ──► input diodes ──pbias──► bias_filter ──pbias_line────────────► every tail
+              └──► bias_ptat ──pbias_t──► bias_filter ──pbias_t_line (PTAT)► every tail
+                           (rhigh in series, MIM to vdd, bypassed until clk runs)
  vref ───► bias_ota ◄── vrep ── replica_cell
               └─► output stage ──nbias──► loads of every delay cell and of the replica
  vtune, vb ──► I-MOS varactors on every cell output
@@ -140,7 +141,7 @@ under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 |---|---|---|---|
 | vdd, vss | supply | 1.20 V (1.08 to 1.32 V), 0 V | the only supply |
 | en | input | CMOS, active high | asynchronous, low turns every branch off and holds clk low once clk has fallen, so a high phase always finishes |
-| ibias | input | 1.0 uA sunk by the PMU | gate and drain of the input diode |
+| ibias | input | 1.0 uA sunk by the PMU | gate and drain of the input diodes; the tails take a filtered copy held against vdd |
 | vref | input | 0.30 V | swing reference, draws no DC current |
 | vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
 | vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
