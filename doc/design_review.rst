@@ -140,8 +140,11 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
        overcompensates.
      - blocks temperature_span at the ends of the tuning range
      - The temperature bench runs at vtune 0.3, 0.65 and 1.0 V and prints the
-       largest span. The sign-off run gives 4.9, 5.5 and 3.7 % there at
-       typical (schematic), so the ends are not overcompensated.
+       largest span. The first circuit gave 4.9, 5.5 and 3.7 % there at
+       typical (schematic). The last CI run gives 7.1, 15.9 and 5.0 %
+       (schematic blocks with the extracted core), so the ends are not
+       overcompensated, but the middle is missed since the varactors were
+       resized on the extracted core (DR33, listed in signoff/pending).
      - temperature_span row
    * - DR15
      - After en the clock ran 50 to 55 % above its settled frequency for
@@ -152,12 +155,12 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
      - The replica loop is held (amplifier output on its supply, nbias on
        vss) until a loop timer has run, and clk is held low until a clock
        timer has run after it. clk is released and removed by a latch that
-       is transparent only while the clock buffer wants clk low. The
-       startup_overshoot row is met at every corner (16.1 % at fast_hot).
-       startup_short_pulse is met at typical and slow_cold and missed at
-       fast_hot (39.8 %), where nbias still overshoots after the loop's
-       release, and the startup row is missed at slow_cold (both listed in
-       signoff/pending).
+       is transparent only while the clock buffer wants clk low. In the
+       last CI run startup_overshoot is at most 1.8 % and
+       startup_short_pulse at least 48.3 % at every corner, since the
+       filtered bias lines and the output stage on current units took away
+       the nbias overshoot after the loop's release. The startup row is
+       missed at slow_cold (23.7 cycles, listed in signoff/pending).
      - own rows startup_overshoot and startup_short_pulse at every corner;
        startup row
    * - DR16
@@ -166,8 +169,12 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
      - costs margin
      - A zero near 2.5 MHz from the 75 um nulling resistor and the
        self-cascoded mirror's pole near 10 MHz (its 8 um lower devices) sat
-       inside the Miller loop. The lower devices are now 3 um long and the
-       resistor 45 um, which gives 13.3 to 13.9 dB.
+       inside the Miller loop. The lower devices were shortened to 3 um and
+       the resistor to 45 um, which gave 13.3 to 13.9 dB. The output stage
+       on current units (DR30) took the resistor back to 75 um with a
+       16 um Miller capacitor, and the last CI run gives at least 15.7,
+       13.3 and 17.2 dB (typical, slow_cold, fast_hot) over -40 and 105 C
+       and 1.08 and 1.32 V.
      - own row gain_margin at every corner (loop bench)
    * - DR17
      - The power-down bounds were judged by a script of the project's own,
@@ -266,9 +273,14 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
        bypass until clk is released. present ignores a dropout shorter than
        about 0.3 us once clk runs. The replica loop's output stage drives
        nbias from current units on those lines less an NMOS referred to
-       vss, so a step moves neither. The last CI run gives SS_FIGS, and
-       RP_FIGS under 50 mV at 1 MHz (schematic blocks with the extracted
-       core, see the note on the clock stop).
+       vss, so a step moves neither. The last CI run gives 3.45, 4.38 and
+       2.51 % of period deviation after the steps (typical, slow_cold,
+       fast_hot), and 1.43, 1.50 and 0.84 % under 50 mV at 1 MHz
+       (schematic blocks with the extracted core, see the note on the clock
+       stop). In the crossings clk still stops for 1.15 us at ff, -40 C
+       after 1.32 to 1.20 V (the enable sequence's restart, not yet
+       traced there), and the step figure is 5.3 and 6.5 % at ss, -40 C (listed in
+       signoff/pending).
      - own rows supply_step_pct and supply_ripple_pct at every corner
        (supply_step bench)
    * - DR27
@@ -307,7 +319,9 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
        stage_headroom: the amplifier output's distance from either end of
        its range and nbias's distance below the stage's reach, from a copy
        of the amplifier driven 50 mV off vref either way. The last CI run
-       gives HR_FIGS. At 1.08 V in the crossings the headroom is 0.088 V at
+       gives at least 0.138, 0.112 and 0.144 V (typical, slow_cold,
+       fast_hot), vrep 0.2965 to 0.2988 V, and 62.2 degrees and 13.3 dB at
+       worst over the twelve points. At 1.08 V in the crossings the headroom is 0.088 V at
        slow_hot and 0.055 V at ss, 105 C with passives bcs while the loop
        still regulates (listed in signoff/pending).
      - own rows replica_regulation, amplifier_headroom, gain_margin and
@@ -326,8 +340,8 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
      - costs the model's truth for the supply
      - kd is fitted from five settled supply runs (1.08 to 1.32 V), each
        checked settled, and the model bench prints the model's pushing
-       beside the transistors'. The last CI run gives MP_FIGS points of
-       difference.
+       beside the transistors'. The last CI run gives 0.001, -0.001 and
+       -0.005 points of difference (typical, slow_cold, fast_hot).
      - own row model_pushing at every corner (model bench)
    * - DR33
      - temperature_span is missed (18.8 % at typical) because the

@@ -94,9 +94,15 @@ Results
 
 The figures below come from the extracted core (capacitance only), with
 every other block simulated from its schematic, in one run of ``signoff run
-signoff/ring_core.toml``. That run also passed drc (no violation in the
-kit's KLayout deck), lvs (88 devices and 11 ports match) and the planted
-layout fault, and ``make rules`` found no violation on the same GDS.
+signoff/ring_core.toml``, made before the diodes' nodes were split from
+the tails' lines. That run also passed drc (no violation in the kit's
+KLayout deck), lvs (88 devices and 11 ports match) and the planted layout
+fault, and ``make rules`` found no violation on the same GDS. With the two
+diode buses added left of each column and the lines brought out as
+pbias_line and pbias_t_line, the last CI run gives an area of 2825.8 um2
+and 432.7 fF of wiring over all nets, and passes drc, lvs (81 devices and 13
+pins match in netgen's count) and the layout fault; the placement table
+above and the per-node table below were not redrawn for it.
 
 .. list-table::
    :header-rows: 1

@@ -77,9 +77,10 @@ a corner is named.
        30 and 26 um
      - 59.8 (110.6 at slow_cold)
      - 9.04 (12.3 at slow_cold)
-   * - the same with the output stage of bias_ota on current units (kept)
-     - 3.58 (4.29 at slow_cold, 2.32 at fast_hot)
-     - 1.45 (1.54 at slow_cold, 0.85 at fast_hot)
+   * - the same with the output stage of bias_ota on current units (kept,
+       last CI run)
+     - 3.45 (4.38 at slow_cold, 2.51 at fast_hot)
+     - 1.43 (1.50 at slow_cold, 0.84 at fast_hot)
 
 With the lines filtered the clock no longer stopped, but the first period
 after 1.20 to 1.08 V was still 60 % long. At the step vrep fell from 0.30 to
@@ -92,6 +93,13 @@ crossings), so a step moves neither, and the rows are met at every corner.
 The line follows about 94 % of a step (9 mV of 120 mV), which is worth about
 1 % of period.
 
+The crossings run (``make crossings``) shows the fix is not yet complete at
+ff, -40 C. There, after 1.32 to 1.20 V, one clk period lasts 1.15 us against
+126 ns settled. The length points at a restart of the enable sequence, so
+the detector's dip probably outlasts the loss delay there, whose source is
+strongest at that corner; this was not traced. At ss, -40 C the step figure is 5.3 %
+(6.5 % with passives bcs). These cases are listed in signoff/pending.
+
 Reference absent
 ----------------
 
@@ -101,7 +109,7 @@ through the input diodes while every tail conducts below threshold. The
 detector then reads a reference for about 1 us, and at fast_hot that
 outlasts the loop timer, so run closes and the output stage's PTAT units
 drive nbias and the ring. noref_supply_ua (at most 1.0 uA) rose from
-0.79 uA to NOREF_FH uA at fast_hot in the last CI run and is listed in
+0.79 uA to 5.67 uA at fast_hot (1.11 uA at typical) in the last CI run and is listed in
 signoff/pending with the attempts made on it. A pull-up on the PTAT line
 while present is low helped (0.98 uA at fast_hot with the stronger pbias
 pull-up below) but left the loop, sweep, supply and model benches without an

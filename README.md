@@ -35,20 +35,20 @@ extracted core alone and gives the same figures.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| tune_low, lowest frequency over vtune 0.3 to 1.0 V | at most 7.0 MHz | 5.18 | 5.32 | 5.51 | met, extracted core |
-| tune_high, highest frequency over vtune 0.3 to 1.0 V | at least 9.0 MHz | 10.05 | 10.38 | 10.54 | met, extracted core |
-| frequency at nominal controls (vtune 0.65 V) | 7.0 to 9.0 MHz | 8.17 | | | met |
-| supply_pushing, 1.08 to 1.32 V | at most 3 % | 1.05 | 1.08 | 1.34 | met |
-| temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 18.8 | | | missed (listed) |
-| power at 8.0 MHz (vtune trimmed to 0.658 V) | at most 36 uW (stretch 20) | 16.98 | | | met, stretch met |
+| tune_low, lowest frequency over vtune 0.3 to 1.0 V | at most 7.0 MHz | 5.22 | 5.37 | 6.85 | met, extracted core |
+| tune_high, highest frequency over vtune 0.3 to 1.0 V | at least 9.0 MHz | 10.12 | 10.47 | 12.92 | met, extracted core |
+| frequency at nominal controls (vtune 0.65 V) | 7.0 to 9.0 MHz | 8.22 | | | met |
+| supply_pushing, 1.08 to 1.32 V | at most 3 % | 1.07 | 1.44 | 2.44 | met |
+| temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 15.9 | | | missed (listed) |
+| power at 8.0 MHz (vtune trimmed to 0.660 V) | at most 36 uW (stretch 20) | 18.21 | | | met, stretch met |
 | clock_swing, share of vdd | at least 90 % | 100.2 | 100.3 | 100.0 | met |
-| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.76 | 50.28 | 49.23 | met |
-| duty_mismatch, 20 samples at typical | 45 to 55 % | 47.53 to 51.98 | | | met |
-| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 16.9 | 22.8 | 18.6 | missed at slow_cold (listed) |
-| phase_margin of the replica loop | at least 55 degrees | 57.5 | 65.5 | 63.3 | met |
-| model_agreement, largest model frequency error at held-out vtune points | at most 3 % | 1.26 | 1.23 | 1.23 | met, model against schematic blocks with the extracted core |
-| kvco_ratio (stretch), largest over smallest tuning gain of the fitted law | below 2 | 6037 | 3334 | 62 | stretch missed, model |
-| area of the drawn ring core | reported | 2763.1 um2 | | | |
+| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.81 | 50.31 | 49.42 | met |
+| duty_mismatch, 20 samples at typical | 45 to 55 % | 47.33 to 51.58 | | | met |
+| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 17.5 | 23.7 | 17.8 | missed at slow_cold (listed) |
+| phase_margin of the replica loop | at least 55 degrees | 70.6 | 88.1 | 72.4 | met |
+| model_agreement, largest model frequency error at held-out vtune points | at most 3 % | 1.27 | 1.20 | 1.07 | met, model against schematic blocks with the extracted core |
+| kvco_ratio (stretch), largest over smallest tuning gain of the fitted law | below 2 | 885 | 3274 | 89 | stretch missed, model |
+| area of the drawn ring core | reported | 2825.8 um2 | | | |
 
 All figures are from schematic blocks with the extracted core, except the
 tuning rows, which both configurations take from the extracted core. The
@@ -58,16 +58,20 @@ below.
 
 | Own row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| replica_regulation, vrep at 1.08 and 1.32 V | 0.29 to 0.31 V | 0.297 to 0.300 | 0.299 to 0.301 | 0.296 to 0.300 | met |
-| stage_headroom, output stage Vsd at 1.08 V | at least 0.15 V | 0.43 | 0.41 | 0.36 | met |
-| gain_margin of the replica loop | at least 10 dB | 15.2 | 20.2 | 13.4 | met |
-| startup_overshoot, fastest clk cycle above the settled frequency | at most 20 % | 0.5 | 0.1 | 16.1 | met |
-| startup_short_pulse, shortest clk pulse as a share of the settled period | at least 40 % | 49.5 | 50.2 | 39.8 | missed at fast_hot (listed) |
-| disabled_ua, supply current with en low | at most 0.5 uA | 0.011 | 0.004 | 0.170 | met |
-| clk_noref_v, highest clk with ibias absent or vref at 0 V | at most 0.1 V | 0.0002 | 0.0000 | 0.0003 | met |
-| noref_supply_ua, supply current with en high and ibias absent | at most 1.0 uA | 0.37 | 0.31 | 0.79 | met |
+| replica_regulation, vrep at -40 and 105 C, 1.08 and 1.32 V | 0.29 to 0.31 V | 0.2967 to 0.2986 | 0.2968 to 0.2988 | 0.2965 to 0.2983 | met |
+| amplifier_headroom, least distance of the amplifier output from its range's ends and of nbias below the stage's reach, -40 and 105 C, 1.08 and 1.32 V | at least 0.1 V | 0.138 | 0.112 | 0.144 | met |
+| phase_margin_crossings, replica-loop phase margin at -40 and 105 C, 1.08 and 1.32 V | at least 55 degrees | 75.8 | 79.8 | 62.2 | met |
+| gain_margin of the replica loop, -40 and 105 C, 1.08 and 1.32 V | at least 10 dB | 15.7 | 13.3 | 17.2 | met |
+| supply_step_pct, largest clk period deviation after 120 mV steps in 10 ns across 1.08 to 1.32 V | at most 5 % | 3.45 | 4.38 | 2.51 | met |
+| supply_ripple_pct, the same under 50 mV peak to peak at 1 MHz around 1.20 V | at most 2 % | 1.43 | 1.50 | 0.84 | met |
+| startup_overshoot, fastest clk cycle above the settled frequency | at most 20 % | 1.6 | 1.8 | 1.7 | met |
+| startup_short_pulse, shortest clk pulse as a share of the settled period | at least 40 % | 49.0 | 48.3 | 48.4 | met |
+| disabled_ua, supply current with en low | at most 0.5 uA | 0.012 | 0.004 | 0.179 | met |
+| clk_noref_v, highest clk with ibias absent or vref at 0 V | at most 0.1 V | 0.0001 | 0.0000 | 0.0002 | met |
+| noref_supply_ua, supply current with en high and ibias absent | at most 1.0 uA | 1.11 | 0.75 | 5.67 | missed at typical and fast_hot (listed) |
 | reference_sink_impedance, the bench's ibias sink at 1 uA | at least 100 MOhm | 2086 | 3456 | 801 | met |
-| vb_tuning, frequency moved by vb from 0.9 to 1.1 V at vtune 0.65 V (model bench) | at least 2 % | 9.96 | 6.59 | 8.25 | met |
+| vb_tuning, frequency moved by vb from 0.9 to 1.1 V at vtune 0.65 V (model bench) | at least 2 % | 9.87 | 6.49 | 8.23 | met |
+| model_pushing, model's supply pushing less the transistors' (model bench) | -0.5 to 0.5 points | 0.001 | -0.001 | -0.005 | met |
 
 signoff/ring_core.toml also shows zero DRC errors in the kit's KLayout deck,
 an LVS match by netgen and the planted layout fault (the vtune port label
@@ -78,12 +82,14 @@ failing items is listed in signoff/pending. Its two planted circuit faults
 are caught at every corner: the Miller capacitor of bias_ota returned to vref
 instead of vrep fails phase_margin, and the varactors' n-well tied to vdd
 instead of vb fails vb_tuning, a figure of the model bench. The CI run took
-23.0 minutes on 8 cores.
+19.5 minutes on 8 cores.
 
 The Verilog-A model (doc/model.rst) is a phase integrator whose tuning law
 is fitted at each corner by the model bench, from one staircase transient of
-the whole oscillator. It agrees with the transistors within 1.26 % at the
-vtune points that the fit did not use. kvco_ratio, a stretch row, is missed by
+the whole oscillator and five runs at settled supplies from 1.08 to 1.32 V.
+It agrees with the transistors within 1.27 % at the vtune points that
+the fit did not use, and its supply pushing within 0.005 points of theirs
+(own row model_pushing). kvco_ratio, a stretch row, is missed by
 far, because the varactors' step is narrow against the vtune range, the same
 cause as the temperature_span miss. The integrator's reference manual, with
 the plots and the current budget, is doc/datasheet.rst.
@@ -94,16 +100,15 @@ run at several controls or supplies, the worst figure is given.
 
 Every miss stands in signoff/pending with its best figure and the attempts
 made, together with the misses at the corner crossings, the wiring budget
-of the drawn core and the missed stretch row kvco_ratio. `make crossings` (doc/crossings.rst) and `make
-duty-spread` (doc/duty_spread.md) were run with the present circuit, before
-the clock and sweep benches' windows were shortened from ten and eight
-cycles to five and four (the CI figures moved by at most 0.07 points of
-duty). The sweeps, the model record, the operating point, the current budget
-and the jitter estimate were run once with the present design, and their
-results are in doc/results and the datasheet. At the
-crossings 17 of 96 rows are not met, four of them the frequency row, which
-the specification sets at typical only. The 200 duty samples give a clk duty
-of 47.03 to 53.03 % with a sigma of 1.12 points. Each design failure met so far has a
+of the drawn core and the missed stretch row kvco_ratio. `make crossings`
+(doc/crossings.rst) was run with the present circuit: of its 114 rows 17 are not met, three of them
+the frequency row, which the specification sets at typical only, and the
+others are listed in signoff/pending.
+The duty spread (doc/duty_spread.md), the sweeps, the model record, the
+operating point, the current budget, the jitter estimate and the plots were
+run before the bias lines were filtered and the replica loop's output stage
+was rebuilt, so their results in doc/results and the datasheet describe that
+earlier design and were not run again. Each design failure met so far has a
 short note in doc/notes/, and the design review's cases are answered in
 doc/design_review.rst.
 
