@@ -257,8 +257,9 @@ proc bench::pushing {law supply_points} {
         }
         lappend transistors [lindex $supply_points $index]
     }
-    set model_pct [measure::pushing_pct $model 1.20]
-    set transistor_pct [measure::pushing_pct $transistors 1.20]
+    set reference [lindex $pushing_supplies 1]
+    set model_pct [measure::pushing_pct $model $reference]
+    set transistor_pct [measure::pushing_pct $transistors $reference]
     dict create model $model_pct transistors $transistor_pct \
         difference [expr {$model_pct - $transistor_pct}]
 }
