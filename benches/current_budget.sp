@@ -10,19 +10,18 @@ vsup_ptat vdd vdd_ptat 0
 vsup_ota vdd vdd_ota 0
 vsup_core vdd vdd_core 0
 vsup_buffer vdd vdd_buffer 0
-vsup_filter vdd vdd_filter 0
+vsup_input vdd vdd_input 0
 
-xen vdd_enable 0 en ibias vref phase ena ena_n present run run_n clk_en clk_en_n enable_control
-xptat vdd_ptat 0 present ena_n pbias_line pbias_t bias_ptat
-xota vdd_ota 0 ena_n run run_n pbias_line vref vrep nbias pbias_t_line bias_ota
-xcore vdd_core 0 ena_n ibias pbias_t nbias vtune vb ringp ringn vrep pbias_line pbias_t_line ring_core
-xbuf vdd_buffer 0 ena_n pbias_line ringp ringn clk_en clk_en_n phase clk clock_buffer
-xfilter vdd_filter 0 ena_n clk_en clk_en_n ibias pbias_t pbias_line pbias_t_line bias_filter
+xen vdd_enable 0 en pbias vref phase ena ena_n present run run_n clk_en clk_en_n enable_control
+xin vdd_input 0 ena_n present ibias pbias pbias_t bias_input
+xptat vdd_ptat 0 present ena_n pbias pbias_t bias_ptat
+xota vdd_ota 0 ena_n run run_n pbias vref vrep nbias pbias_t bias_ota
+xcore vdd_core 0 ena_n pbias pbias_t nbias vtune vb ringp ringn vrep pbias pbias_t ring_core
+xbuf vdd_buffer 0 ena_n pbias ringp ringn clk_en clk_en_n phase clk clock_buffer
 
 cwb ibias 0 20f
-cwt pbias_t 0 10f
-cwl pbias_line 0 20f
-cwlt pbias_t_line 0 10f
+cwl pbias vdd 20f
+cwt pbias_t vdd 20f
 cwp ringp 0 5f
 cwn ringn 0 5f
 cwe ena 0 10f
@@ -49,10 +48,8 @@ cwire clk 0 10f
 + v(xcore.r2p)=0.3 v(xcore.r2n)=0
 + v(xcore.r3p)=0 v(xcore.r3n)=0.3
 
-.option method=gear reltol=1e-4
-
 .control
-save v(clk) v(vdd) i(vsup_enable) i(vsup_ptat) i(vsup_ota) i(vsup_core) i(vsup_buffer) i(vsup_filter)
+save v(clk) v(vdd) i(vsup_enable) i(vsup_ptat) i(vsup_ota) i(vsup_core) i(vsup_buffer) i(vsup_input)
 tran 0.5n 2.8u
 let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 
@@ -62,7 +59,7 @@ meas tran t11 when v(clk)=vmid rise=11 td=0.8u
 let freq = 10e-6/(t11 - t1)
 echo "freq_mhz = $&freq"
 let total = 0
-foreach block enable ptat ota core buffer filter
+foreach block enable input ptat ota core buffer
   meas tran current avg i(vsup_$block) from=t1 to=t11
   let current_ua = 1e6*current
   let total = total + current_ua

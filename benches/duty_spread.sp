@@ -14,8 +14,6 @@ vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 .include benches/enabled_state.spice
 
-.option method=gear reltol=1e-4
-
 .control
 save v(clk) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 tran 0.5n 2.5u

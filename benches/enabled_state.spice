@@ -8,7 +8,3 @@
 + v(xh.xdut.xcore.r2p)=0.3 v(xh.xdut.xcore.r2n)=0
 + v(xh.xdut.xcore.r3p)=0 v(xh.xdut.xcore.r3n)=0.3
 
-* 100 GOhm from every node to ground, a few pA, because the output stage's
-* current units, off their own run switch, otherwise left no operating point
-* at slow_cold
-.option rshunt=1e11

@@ -5,7 +5,7 @@ RobustRingClock loop: replica-bias loop gain by double injection at nbias
 vdd vdd 0 {vdd}
 
 * sources
-xsink pbias 0 ibias_sink
+xsink ibias 0 ibias_sink
 vvref vref_src 0 0.3
 rvref vref_src vref 10k
 vvtune vtune_src 0 0.65
@@ -19,15 +19,18 @@ ren en_src en 1k
 * the amplifier's run comes from en here, because the timer nodes, charged
 * to vdd with no dc path, leave the operating point unsolved
 xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
+xin vdd 0 ena_n present ibias pbias pbias_t bias_input
 xptat vdd 0 present ena_n pbias pbias_t bias_ptat
 xota vdd 0 ena_n en 0 pbias vref vrep nbias_ota pbias_t bias_ota
 
 * amplifier rails
-* a second amplifier with its replica input held 50 mV off vref, about five
-* times the regulation window, so that its output sits at the end it can reach
-* at this corner with the inputs at their working level
-vrail vrep_rail vref dc 0.05
-xrail vdd 0 ena_n en 0 pbias vref vrep_rail nbias_rail pbias_t bias_ota
+* two more amplifiers with their replica input held 50 mV off vref either
+* way, about five times the regulation window, so that each output sits at
+* the end it can reach at this corner with the inputs at their working level
+vdown vrep_down vref dc 0.05
+xdown vdd 0 ena_n en 0 pbias vref vrep_down nbias_down pbias_t bias_ota
+vup vrep_up vref dc -0.05
+xup vdd 0 ena_n en 0 pbias vref vrep_up nbias_up pbias_t bias_ota
 
 * loop broken between the output stage and the loads,
 * with series voltage and shunt current injection
@@ -38,43 +41,28 @@ iinj 0 nbias dc 0 ac 0
 * acceptable here, since its loads still present their gates to nbias
 xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
 
-* gmin and source stepping fail at some cold corners; a shunt of 100 GOhm on
-* every node lets the operating point converge and moves the margins by less
-* than 0.1 degree where both converge
-.option rshunt=1e11
-
 * bias nodes start near their values; .nodeset, since the operating point ignores .ic
 .nodeset v(pbias)={vdd-0.55} v(pbias_t)={vdd-0.55} v(vrep)=0.3
 .nodeset v(nbias)=0.75 v(nbias_ota)=0.75 v(xota.out)=0.4
-.nodeset v(nbias_rail)=0.75 v(xrail.out)=0.1
+.nodeset v(nbias_down)=0.75 v(xdown.out)=0.1 v(nbias_up)=0.6 v(xup.out)={vdd-0.2}
 
 .control
 op
 let nbias_op = v(nbias)
 let out_op = v(xota.out)
 let vrep_op = v(vrep)
-let out_low = v(xrail.out)
-let nbias_high = v(nbias_rail)
+let out_low = v(xdown.out)
+let out_high = v(xup.out)
+let nbias_high = v(nbias_down)
 echo "nbias_v = $&nbias_op"
 echo "ota_out_v = $&out_op"
 echo "vrep_v = $&vrep_op"
-set oplot = $curplot
-
-* the rail amplifier's input below vref drives its output to the top
-alter vrail dc = -0.05
-op
-let out_high = v(xrail.out)
-alter vrail dc = 0.05
-let out_op = {$oplot}.out_op
-let out_low = {$oplot}.out_low
-let nbias_high = {$oplot}.nbias_high
-let nbias_op = {$oplot}.nbias_op
 let headroom = out_op - out_low
 if out_high - out_op < headroom
   let headroom = out_high - out_op
 end
 
-* with the output low the stage's nmos is off, so the rail copy's nbias is
+* with the output low the stage's nmos is off, so that copy's nbias is
 * the highest the stage reaches; the loop rails there before the amplifier does
 if nbias_high - nbias_op < headroom
   let headroom = nbias_high - nbias_op

@@ -28,8 +28,6 @@ vbh vb_held 0 1.0
 xspread vdd 0 en_src vref_src vtune_src vb_spread clk_spread model_harness
 xheld vdd 0 en_src vref_src vtune_src vb_held clk_held model_harness
 
-.option method=gear reltol=1e-4
-
 .control
 save v(clk_spread) v(clk_held)
 * 2^20 points of 2 ns after two triangles, so the fft needs no padding

@@ -19,8 +19,6 @@ vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 .include benches/enabled_state.spice
 
-.option method=gear reltol=1e-4
-
 * clk and vdd of each temperature go to their own file, and each point's
 * window to the log, for scripts/sweep.tcl, which measures the frequency
 .control

@@ -22,8 +22,6 @@ vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 .include benches/enabled_state.spice
 
-.option method=gear reltol=1e-4
-
 * clk and vdd go to clk.dat, and each point's window to the log, for
 * scripts/sweep.tcl, which measures the frequency
 .control

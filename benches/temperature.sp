@@ -18,8 +18,6 @@ vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 .include benches/enabled_state.spice
 
-.option method=gear reltol=1e-4
-
 .control
 save v(clk) v(vdd)
 compose vts values 0.3 0.65 1.0
