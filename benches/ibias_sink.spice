@@ -1,5 +1,5 @@
 * pmu reference sink, bench part only
-.subckt ibias_sink out vss
+.subckt ibias_sink out vss pin_capacitance=1p
 
 * trimmed reference and cascode bias
 iref vss ref 1u
@@ -19,5 +19,5 @@ xco2 out cas2 xc vss sg13_lv_nmos w=4u l=4u
 xco xc cas xo vss sg13_lv_nmos w=4u l=4u
 xmo xo ref vss vss sg13_lv_nmos w=2u l=8u
 
-cpin out vss 1p
+cpin out vss {pin_capacitance}
 .ends ibias_sink
