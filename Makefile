@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/robustringclock.toml
 CROSSINGS_CONFIG := scripts/crossings.toml
-CROSSING_BENCHES := sweep clock loop startup supply supply_step
+CROSSING_BENCHES := sweep clock loop startup restart supply supply_step
 CROSSINGS = $(shell tclsh scripts/crossings.tcl names $(CROSSINGS_CONFIG))
 CROSSING_JOBS ?= 3
 DUTY_SPREAD_JOBS ?= 4

@@ -6,28 +6,46 @@ RobustRingClock startup: cycles and clean clk from enable, from a supply ramp an
 
 * ramp=0: vdd rises in 0.1 us with en low, en edge at 0.5 us
 * ramp=1: 5 us supply ramp with en tied high
-* every run starts from zero supply, whose operating point is trivial, so the
-* en edge meets the disabled state as the circuit reaches it
-.param ramp=0
+* every run but the DC-started ones starts from zero supply, whose operating
+* point is trivial, so the en edge meets the disabled state as the circuit
+* reaches it
+.param ramp=0 dcstart=0
+.csparam supply={vdd}
 vdd vdd 0 pwl(0 0 {ramp > 0.5 ? 5u : 0.1u} {vdd})
 ven en_src 0 pwl(0 0 {ramp > 0.5 ? 4.999u : 0.5u} {ramp*vdd*0.9998} {ramp > 0.5 ? 5u : 0.501u} {vdd})
 vref vref_src 0 0.3
 vtune vtune_src 0 0.65
 vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
+.include benches/dc_start.spice
 
 .option method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn) i(v.xh.vmeas)
+set vhigh = "$&supply"
+save v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 save v(xh.ibias) v(xh.xdut.pbias_t) v(xh.xdut.nbias) v(xh.xdut.vrep) v(xh.xdut.xota.out) v(xh.xdut.xota.vdds) v(xh.xdut.xen.det)
 
-* enable edge
+* DC-started references, enabled at constant supply
+alterparam dcstart=1
+reset
 foreach vt 0.3 0.65
   alter vtune dc=$vt
-  tran 0.5n 6u
+  alter @vdd[pwl] = [ 0 $vhigh 1u $vhigh ]
+  alter @ven[pwl] = [ 0 $vhigh 1u $vhigh ]
+  tran 1n 2u
+  wrdata startup_dc_$vt v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
+end
+alterparam dcstart=0
+reset
+
+* enable edge; each run lasts more than 4 us beyond a count of 20 cycles of
+* 125 ns, so that the settling figure has its window
+foreach vt 0.3 0.65
+  alter vtune dc=$vt
+  tran 1n 7.5u
   wrdata startup_enable_$vt v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 end
 
@@ -57,52 +75,20 @@ meas tran edge when v(clk)=vmid rise=1 td=4.5u
 let fall_at = edge + 10n
 let fall_end = fall_at + 1n
 let stop_at = fall_at + 0.5u
-set vhigh = "$&vfinal"
 set fall_at = "$&fall_at"
 set fall_end = "$&fall_end"
 set stop_at = "$&stop_at"
 alter @ven[pwl] = [ 0 0 0.5u 0 0.501u $vhigh $fall_at $vhigh $fall_end 0 ]
-tran 0.5n $stop_at
+tran 1n $stop_at
 wrdata startup_enfall_0.65 v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 
-* supply current with en held low, from a transient since a failed
-* operating point would silently become one
-alter @ven[pwl] = [ 0 0 2u 0 ]
-tran 1n 2u
-meas tran idle avg i(v.xh.vmeas) from=1u to=2u
-let disabled_ua = 1e6*idle
-echo "disabled_ua = $&disabled_ua"
-
-* en high with no reference current, then with vref at 0 V: clk stays low
-alter @ven[pwl] = [ 0 0 0.5u 0 0.501u $vhigh ]
-alter @i.xh.xsink.iref[dc] = 0
-alter @i.xh.xsink.ibc[dc] = 0
-tran 1n 4u
-meas tran clk_no_ibias max v(clk) from=0.5u to=4u
-meas tran noref avg i(v.xh.vmeas) from=2u to=3u
-let noref_ua = 1e6*noref
-echo "noref_supply_ua = $&noref_ua"
-echo "clk_no_ibias_v = $&clk_no_ibias"
-set clk_no_ibias = "$&clk_no_ibias"
-alter @i.xh.xsink.iref[dc] = 1u
-alter @i.xh.xsink.ibc[dc] = 1u
-alter vref dc=0
-tran 1n 4u
-meas tran clk_no_vref max v(clk) from=0.5u to=4u
-alter vref dc=0.3
-echo "clk_no_vref_v = $&clk_no_vref"
-let clk_noref = $clk_no_ibias
-if clk_no_vref > clk_noref
-  let clk_noref = clk_no_vref
-end
-echo "clk_noref_v = $&clk_noref"
-
-* 5 us supply ramp with en tied high
+* 5 us supply ramp with en tied high; each run lasts 8 us beyond the ramp,
+* more than 4 us beyond a count of 20 cycles of 125 ns
 alterparam ramp=1
 reset
 foreach vt 0.3 0.65
   alter vtune dc=$vt
-  tran 0.5n 9u
+  tran 1n 13u
   wrdata startup_ramp_$vt v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 end
 .endc

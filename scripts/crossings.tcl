@@ -5,6 +5,7 @@ namespace eval crossings {
         clock {delay_cell, replica_cell, ring_core, clock_buffer}
         loop {bias_ota, replica_cell}
         startup {enable_control}
+        restart {enable_control detector and loss delay, bias_filter}
         supply {bias_ptat}
         supply_step {ring_core bias lines, enable_control detector, bias_ota output stage}
     }
