@@ -30,17 +30,18 @@ set vhigh = "$&supply"
 save v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn) v(event) i(v.xh.vmeas)
 
 * DC-started reference, enabled at constant supply
+* 0.5 ns steps, since a pulse cut by a lost reference is a few ns wide
 alterparam dcstart=1
 reset
 alter @vdd[pwl] = [ 0 $vhigh 1u $vhigh ]
 alter @ven[pwl] = [ 0 $vhigh 1u $vhigh ]
-tran 1n 2u
+tran 0.5n 2u
 wrdata startup_dc_0.65 v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 
 * vref from 0.3 to 0 V in 10 ns while clk runs
 alter @vref[pwl] = [ 0 0.3 0.6u 0.3 0.61u 0 ]
 alter @vevent[pwl] = [ 0 0 0.6u 0 0.61u 1 ]
-tran 1n 3u
+tran 0.5n 3u
 wrdata startup_vrefstep_0.65 v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn) v(event)
 alter @vref[pwl] = [ 0 0.3 1u 0.3 ]
 
@@ -49,7 +50,7 @@ alter @vref[pwl] = [ 0 0.3 1u 0.3 ]
 alter @i.xh.xsink.iref[pwl] = [ 0 1u 0.4u 1u 0.41u 0 3.4u 0 3.41u 1u ]
 alter @i.xh.xsink.ibc[pwl] = [ 0 1u 0.4u 1u 0.41u 0 3.4u 0 3.41u 1u ]
 alter @vevent[pwl] = [ 0 0 3.4u 0 3.41u 1 ]
-tran 1n 11u
+tran 0.5n 11u
 wrdata startup_ibias_0.65 v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn) v(event)
 
 * the runs from zero supply

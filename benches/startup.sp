@@ -29,6 +29,7 @@ save v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 save v(xh.ibias) v(xh.xdut.pbias_t) v(xh.xdut.nbias) v(xh.xdut.vrep) v(xh.xdut.xota.out) v(xh.xdut.xota.vdds) v(xh.xdut.xen.det)
 
 * DC-started references, enabled at constant supply
+* a 1 ns step gives every figure within 0.05 points of a 0.5 ns one (typical)
 alterparam dcstart=1
 reset
 foreach vt 0.3 0.65

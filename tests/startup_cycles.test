@@ -400,6 +400,17 @@ test noref-small-level {a small clk level after the allowance is read as it is} 
     startup::clk_without_reference $rows vrefstep
 } -result 0.05
 
+test noref-highest-both-orders {the highest clk after the allowance wins in either order} -body {
+    set results {}
+    foreach {first second} {0.03 0.05 0.05 0.03} {
+        set rows [pulse_rows [steady 20 13] 3000 event 1000]
+        lset rows 1800 1 $first
+        lset rows 2500 1 $second
+        lappend results [startup::clk_without_reference $rows vrefstep]
+    }
+    set results
+} -result {0.05 0.05}
+
 test noref-short-run {a run that ends less than 1 us after the allowance gives no figure} -body {
     startup::clk_without_reference [pulse_rows [steady 20 13] 1800 event 1000] vrefstep
 } -returnCodes error -result {the run ends 0.30 us after the window's start, less than 1.00 us}
