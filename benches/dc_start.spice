@@ -7,10 +7,3 @@
 + v(xh.xdut.xcore.r2p)={dcstart*0.3} v(xh.xdut.xcore.r2n)=0
 + v(xh.xdut.xcore.r3p)=0 v(xh.xdut.xcore.r3n)={dcstart*0.3}
 
-* 100 GOhm from every node to ground, as in the enabled state, since the held
-* operating point is not found without it at slow_cold; it is in place in
-* every run of the deck, so the DC-started runs and the transients see the
-* same circuit (at typical it lowers pbias_line by 1.5 mV, shortens the
-* DC-started period at vtune 0.65 V by 0.9 % and adds 1 to 5 nA to the
-* supply currents)
-.option rshunt=1e11

@@ -5,7 +5,7 @@ RobustRingClock loop: replica-bias loop gain by double injection at nbias
 vdd vdd 0 {vdd}
 
 * sources
-xsink ibias 0 ibias_sink
+xsink pbias 0 ibias_sink
 vvref vref_src 0 0.3
 rvref vref_src vref 10k
 vvtune vtune_src 0 0.65
@@ -15,12 +15,15 @@ rvb vb_src vb 10k
 ven en_src 0 {vdd}
 ren en_src en 1k
 
+* the sink feeds the input diodes directly: bias_input only passes the
+* reference into them, and with it in place the operating point failed
+* at some corners
+
 * phase on vdd keeps both latches transparent, since there is no clock buffer
 * the amplifier's run comes from en here, because the timer nodes, charged
 * to vdd with no dc path, leave the operating point unsolved
 xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
-xin vdd 0 ena_n present ibias pbias pbias_t bias_input
-xptat vdd 0 present ena_n pbias pbias_t bias_ptat
+xptat vdd 0 present ena_n en pbias pbias_t bias_ptat
 xota vdd 0 ena_n en 0 pbias vref vrep nbias_ota pbias_t bias_ota
 
 * amplifier rails

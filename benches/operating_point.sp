@@ -15,7 +15,7 @@ vb vb_src 0 pwl(0 0 0.1u 1.0)
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 
 .control
-save v(clk) v(vdd) v(xh.ibias) v(xh.xdut.pbias_t) v(xh.xdut.nbias) v(xh.xdut.vrep)
+save v(clk) v(vdd) v(xh.ibias) v(xh.xdut.pbias) v(xh.xdut.pbias_t) v(xh.xdut.nbias) v(xh.xdut.vrep)
 + v(xh.xdut.xcore.vdds) v(xh.xdut.xcore.x1.cs) v(xh.xdut.xota.out) v(xh.xdut.xota.tail)
 + v(xh.xdut.xota.vdds) v(xh.xdut.ringp) v(xh.xdut.ringn)
 + @n.xh.xdut.xcore.x1.xtc1.nsg13_lv_pmos[ids] @n.xh.xdut.xcore.x1.xtp1.nsg13_lv_pmos[ids]
@@ -26,7 +26,8 @@ let vmid = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tr1 when v(clk)=vmid rise=1 td=3.5u
 meas tran tr11 when v(clk)=vmid rise=11 td=3.5u
 let f1 = 10/(tr11 - tr1)
-meas tran pbias avg v(xh.ibias) from=tr1 to=tr11
+meas tran pbias avg v(xh.xdut.pbias) from=tr1 to=tr11
+meas tran pin avg v(xh.ibias) from=tr1 to=tr11
 meas tran pbias_t avg v(xh.xdut.pbias_t) from=tr1 to=tr11
 meas tran nbias avg v(xh.xdut.nbias) from=tr1 to=tr11
 meas tran vrep avg v(xh.xdut.vrep) from=tr1 to=tr11
@@ -47,6 +48,7 @@ let stage_vsd = v(vdd)[length(v(vdd))-1] - nbias
 let cell_ua = 1e6*cell_current
 let f1_mhz = 1e-6*f1
 echo "pbias_v = $&pbias"
+echo "ibias_pin_v = $&pin"
 echo "pbias_t_v = $&pbias_t"
 echo "nbias_v = $&nbias"
 echo "vrep_v = $&vrep"

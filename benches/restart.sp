@@ -21,8 +21,6 @@ xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 * rises at the vref step and at the return of ibias
 vevent event 0 0
 
-.option method=gear reltol=1e-4
-
 .control
 set wr_singlescale
 set wr_vecnames

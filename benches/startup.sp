@@ -19,8 +19,6 @@ vb vb_src 0 1.0
 xh vdd 0 en_src vref_src vtune_src vb_src clk harness
 .include benches/dc_start.spice
 
-.option method=gear reltol=1e-4
-
 .control
 set wr_singlescale
 set wr_vecnames

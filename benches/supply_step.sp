@@ -30,8 +30,6 @@ vb vb_src 0 1.0
 xh vdd 0 vdd vref_src vtune_src vb_src clk harness pin_capacitance={pin_pf*1e-12}
 .include benches/enabled_state.spice
 
-.option method=gear reltol=1e-4
-
 .control
 set wr_singlescale
 set wr_vecnames

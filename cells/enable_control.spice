@@ -55,7 +55,7 @@ xlk2 det lg vss vss sg13_lv_nmos w=0.15u l=4u
 * ibias that arrives after en still raises det, and behind a short switch to
 * keep det light
 xpu pu ena_n vsd vsd sg13_lv_pmos w=0.15u l=30u
-xps pbias det pu vsd sg13_lv_pmos w=0.15u l=0.5u
+xps pbias present pu vsd sg13_lv_pmos w=0.15u l=0.5u
 
 * clears det while disabled
 xrs det ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -5,11 +5,11 @@ xen vdd vss en pbias vref phase ena ena_n present run run_n clk_en clk_en_n enab
 
 * the pin reaches the input diodes only through bias_input, so the tails'
 * lines are the diodes' nodes themselves
-xin vdd vss ena_n present ibias pbias pbias_t bias_input
+xin vdd vss ena_n present vref ibias pbias pbias_t bias_input
 
 * the ptat loop's start kick waits for the reference-present signal, so that
 * without a reference it does not run
-xptat vdd vss present ena_n pbias pbias_t bias_ptat
+xptat vdd vss present ena_n run pbias pbias_t bias_ptat
 xota vdd vss ena_n run run_n pbias vref vrep nbias pbias_t bias_ota
 xcore vdd vss ena_n pbias pbias_t nbias vtune vb ringp ringn vrep pbias pbias_t ring_core
 xbuf vdd vss ena_n pbias ringp ringn clk_en clk_en_n phase clk clock_buffer
