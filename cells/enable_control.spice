@@ -49,11 +49,12 @@ xbd lg lg vss vss sg13_lv_nmos w=0.15u l=4u
 xlk det lg vss vss sg13_lv_nmos w=0.15u l=4u
 xlk2 det lg vss vss sg13_lv_nmos w=0.15u l=4u
 
-* pbias pull-up while det is low
+* pbias pull-up while no reference is present
 * with ibias absent pbias would creep up for microseconds, every pbias unit
 * conducting below threshold; 0.1 to 0.2 uA, well below the reference, so an
-* ibias that arrives after en still raises det, and behind a short switch to
-* keep det light
+* ibias that arrives after en still raises det
+* switched by present rather than det: pbias is the tails' line, and det
+* dips at a supply step, when the pull-up lifted every tail's gate
 xpu pu ena_n vsd vsd sg13_lv_pmos w=0.15u l=30u
 xps pbias present pu vsd sg13_lv_pmos w=0.15u l=0.5u
 
