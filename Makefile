@@ -141,8 +141,9 @@ plots: layout-png
 	$(if $(STARTUP_RUN),,-signoff sim $(CONFIG) startup --corner typical --samples 0 -j 1 --out build/plots/startup > build/plots_startup.log 2>&1)
 	tclsh scripts/plots.tcl doc/results $(or $(STARTUP_RUN),build/plots/startup/spec/startup/typical) build/plots/loop doc/plots
 
-# period jitter estimate from .noise of the delay cell, outside CI
-JITTER_CORNERS ?= typical
+# period jitter and the bias path's frequency noise, estimated from .noise,
+# at the three corners, outside CI
+JITTER_CORNERS ?= typical slow_cold fast_hot
 jitter:
 	@for corner in $(JITTER_CORNERS); do \
 		signoff sim scripts/jitter.toml delay_noise --corner $$corner --samples 0 -j 1 --out build/jitter/$$corner || exit 1; \
