@@ -105,10 +105,11 @@ of the drawn core and the missed stretch row kvco_ratio. `make crossings`
 the frequency row, which the specification sets at typical only, and the
 others are listed in signoff/pending.
 The duty spread (doc/duty_spread.md), the sweeps, the model record, the
-operating point, the current budget, the jitter estimate and the plots were
+operating point, the current budget and the plots were
 run before the bias lines were filtered and the replica loop's output stage
 was rebuilt, so their results in doc/results and the datasheet describe that
-earlier design and were not run again. Each design failure met so far has a
+earlier design and were not run again. The jitter and frequency noise
+estimates were run with the present bias path (`make jitter`). Each design failure met so far has a
 short note in doc/notes/, and the design review's cases are answered in
 doc/design_review.rst.
 
@@ -127,7 +128,8 @@ doc/design_review.rst.
 | `make model-record` | fits the model at typical with the model bench, then a 2 ms record with vb on a slow triangle and its spectrum, into doc/results/model_spectrum.csv |
 | `make sweep-vtune`, `make sweep-supply`, `make sweep-temperature` | frequency against vtune, supply or temperature at the three corners, outside CI, into doc/results/frequency_*.csv |
 | `make operating-point` | bias levels at the three corners on the schematic core (doc/operating_point.rst) |
-| `make current-budget`, `make jitter` | supply current of each block at typical, and the period-jitter estimate from .noise of the delay cell, for the datasheet |
+| `make current-budget` | supply current of each block at typical, for the datasheet |
+| `make jitter` | period jitter, the bias path's frequency noise and the accumulated jitter at the three corners, estimated from .noise, for the datasheet |
 | `make plots` | the datasheet's plots in doc/plots/, from doc/results, a start-up run and the loop bench at each corner |
 | `make datasheet-table` | the datasheet's table of rows, from a CI run's values (`DATASHEET_RUN=folder`, default build/signoff) |
 
