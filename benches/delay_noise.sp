@@ -30,8 +30,8 @@ istep ibias 0 pwl(0 0 2.4u 0 2.41u 30n)
 * amplifier run from en as in the loop bench, so that the operating point
 * needs no timer state
 xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
-xin vdd 0 ena_n present ibias pbias pbias_t bias_input
-xptat vdd 0 present ena_n pbias pbias_t bias_ptat
+xin vdd 0 ena_n present vref ibias pbias pbias_t bias_input
+xptat vdd 0 present ena_n en pbias pbias_t bias_ptat
 xota vdd 0 ena_n en 0 pbias vref vrep nbias pbias_t bias_ota
 xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
 
@@ -109,7 +109,7 @@ ikick outn outp pulse(0 2u 1n 1n 1n 8n)
 * unless nearly every bias node had a start
 * values from slow_cold, which also serve typical and fast_hot
 .nodeset v(xsink.bc)=0.33 v(xsink.ref)=0.41 v(xsink.xr)=0.18 v(xsink.xo)=0.17 v(xsink.xc)=0.28
-.nodeset v(ibias)=0.30 v(xin.casn)=0.71 v(xin.rb)=0.31 v(xin.vdds)={vdd}
+.nodeset v(ibias)=0.35 v(xin.casn)=0.68 v(xin.vdds)={vdd} v(xptat.kick)={vdd}
 .nodeset v(pbias)=0.48 v(pbias_t)=0.51
 .nodeset v(xptat.vs)={vdd} v(xptat.ncas)=0.71 v(xptat.ng)=0.34 v(xptat.d2)=0.34 v(xptat.s)=0.06 v(xptat.off)=0
 .nodeset v(xota.vdds)={vdd} v(xota.vdsu)={vdd} v(xota.boost)={vdd} v(xota.dly)={vdd} v(xota.tail)=0.88
