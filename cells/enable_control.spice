@@ -65,7 +65,12 @@ xrs det ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 * so vnone rises once vref is below about 4.6 n kT/q (0.12 to 0.2 V)
 * the ratio sets the threshold rather than a device threshold, which moves
 * the current of one device by four decades over the corners
-xvt vt ena_n vdd vdd sg13_lv_pmos w=0.15u l=100u
+* the tail is four times a leaker, so vok falls 25 to 45 ns after a vref
+* loss, where a 100u leaker took 60 to 130 ns while the loop drove nbias up;
+* it is switched off while det is low, so that it draws nothing with ibias
+* absent
+xvs vs raw_n vsd vsd sg13_lv_pmos w=0.3u l=0.13u
+xvt vt vss vs vsd sg13_lv_pmos w=0.15u l=25u
 xva vnone vref vt vt sg13_lv_pmos w=1u l=1u
 xvb vdm vss vt vt sg13_lv_pmos w=1u l=1u
 xvd vdm vdm vss vss sg13_lv_nmos w=2u l=1u
@@ -76,20 +81,21 @@ xvl vok ena_n vdd vdd sg13_lv_pmos w=0.15u l=100u
 xvi vok vnone vss vss sg13_lv_nmos w=1u l=0.5u
 xvc vok ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* det and vok, long devices against crowbar while det slews
+* det alone, long devices against crowbar while det slews
+* the nmos are stacked, since a single long nmos leaks about 10 nA when hot
+* and disabled
 xnd1 raw_n det vdd vdd sg13_lv_pmos w=0.15u l=1u
-xnd2 raw_n vok vdd vdd sg13_lv_pmos w=0.15u l=1u
-xnd3 raw_n det nd vss sg13_lv_nmos w=0.15u l=1u
-xnd4 nd vok vss vss sg13_lv_nmos w=0.15u l=1u
+xnd2 raw_n det nd vss sg13_lv_nmos w=0.15u l=1u
+xnd3 nd det vss vss sg13_lv_nmos w=0.15u l=1u
 xra1 raw raw_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xra2 raw raw_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * loss delay
-* once clk runs, a reference that drops out for less than about 0.3 us, as
-* det does for about 0.1 us when vdd steps down and the ibias pin lags it,
-* must not restart the sequence, so lost charges slowly from a leaker-sized
-* source and is cleared at once; while clk is held, and with en low, lost
-* follows at once, so the start and disable sequences keep their timing
+* once clk runs, a det dip shorter than the delay (0.3 us at typical, 0.16 us
+* at ff, -40 C), as when vdd steps down and the ibias pin lags it, must not
+* restart the sequence, so lost charges slowly from a leaker-sized source and
+* is cleared at once; while clk is held, and with en low, lost follows at
+* once, so the start and disable sequences keep their timing
 * the source is 20u rather than a 100u leaker, whose channel charge, dumped
 * on lost through the switch, lifted lost most of the way in one step; this
 * one lifts it by about 0.15 V
@@ -101,9 +107,17 @@ xlf lost ena vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xlh lh clk_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xlr lost raw lh vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* present, long devices against crowbar while lost rises
+* present, ibias after the loss delay and vref without one
+* a vref loss while clk runs lets the loop drive nbias up and the ring
+* over-speed, so only det, which dips on a supply step, is delayed
+* long devices against crowbar while lost and vok slew
+xvn1 vbad vok vn vss sg13_lv_nmos w=0.15u l=0.13u
+xvn2 vn vok vss vss sg13_lv_nmos w=0.15u l=0.13u
+xvn3 vbad vok vdd vdd sg13_lv_pmos w=0.15u l=1u
 xpr1 present lost vss vss sg13_lv_nmos w=0.15u l=1u
-xpr2 present lost vdd vdd sg13_lv_pmos w=0.3u l=1u
+xpr2 pra lost vdd vdd sg13_lv_pmos w=0.3u l=1u
+xpr3 present vbad vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpr4 present vbad pra vdd sg13_lv_pmos w=0.3u l=0.13u
 xpn1 present_n present vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpn2 present_n present vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -118,25 +132,32 @@ xpn2 present_n present vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xt1 t1 ena_n vsd vsd sg13_lv_pmos w=0.15u l=100u
 xk1 t1 vss cap_cmim w=6.8u l=6.8u
 xr1 t1 present_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-xq1n run_n t1 vss vss sg13_lv_nmos w=0.15u l=1u
-xq1p run_n t1 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xq2n run run_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-xq2p run run_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xq1n t1_n t1 vss vss sg13_lv_nmos w=0.15u l=1u
+xq1p t1_n t1 vdd vdd sg13_lv_pmos w=0.15u l=1u
+
+* run, held while clk_en is set
+* at a restart the loop keeps nbias until clk has stopped, because nbias
+* pulled to vss stalls the ring and its buffer can end a clk high pulse early
+xq2a run t1_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xq2b run clk_en_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xq2c run t1_n rq vss sg13_lv_nmos w=0.3u l=0.13u
+xq2d rq clk_en_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+xq2e run_n run vss vss sg13_lv_nmos w=0.15u l=0.13u
+xq2f run_n run vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * clock timer, from the loop's release until nbias and the ring have settled
 * 0.9 to 1.35 us; with four-device ring loads nbias overshoots after the
 * release and needs about 1 us at fast_hot to come back within 2 %
 xt2 t2 ena_n vsd vsd sg13_lv_pmos w=0.15u l=100u
 xk2 t2 vss cap_cmim w=8u l=8u
-xr2 t2 run_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr2 t2 t1_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xq3n go_n t2 vss vss sg13_lv_nmos w=0.15u l=1u
 xq3p go_n t2 vdd vdd sg13_lv_pmos w=0.15u l=1u
 xq4n go go_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xq4p go go_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* clk_en latch, set only while phase is high, cleared at once when go falls
-* go falls at an en fall only after the en latch has, so while clk is low;
-* a lost reference stops clk at once
+* clk_en latch, set and cleared only while phase is high
+* go falls at an en fall only after the en latch has, so while clk is low
 xc1 ca go vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xc2 cl_n phase_n ca vdd sg13_lv_pmos w=0.3u l=0.13u
 xc3 cl_n phase cb vss sg13_lv_nmos w=0.15u l=0.13u
@@ -145,9 +166,30 @@ xc5 cc clk_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xc6 cl_n phase cc vdd sg13_lv_pmos w=0.15u l=0.13u
 xc7 cl_n phase_n cd vss sg13_lv_nmos w=0.15u l=0.13u
 xc8 cd clk_en vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcr cl_n go vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xc9 clk_en cl_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xc10 clk_en cl_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xc11 clk_en_n clk_en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xc12 clk_en_n clk_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* stalled-phase clear
+* with ibias lost the ring and the buffer lose their tails and can stop with
+* clk high, so once go is low a clk high phase longer than any settled one
+* clears clk_en; the timer runs only from the later of the go fall and the
+* clk rise, so the pulse it ends is never short
+* 180 to 580 ns over the corners and crossings, against settled high phases
+* of at most about 100 ns (vtune 1.0 V)
+* the source is fed only while clk_en is set, which still clears a latch
+* that powers up set with en low, and its gate current stops while disabled
+* the phase devices are stacked against leakage when hot
+xfe fe clk_en_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xfs fs vss fe vdd sg13_lv_pmos w=0.15u l=20u
+xfg fg go fs vdd sg13_lv_pmos w=0.15u l=0.13u
+xfp fp phase fg vdd sg13_lv_pmos w=0.15u l=0.13u
+xfp2 fb phase fp vdd sg13_lv_pmos w=0.15u l=0.13u
+xfk fb vss cap_cmim w=10u l=10u
+xfr fb phase vss vss sg13_lv_nmos w=0.15u l=0.13u
+xfq fb go vss vss sg13_lv_nmos w=0.15u l=0.13u
+xfi1 fb_n fb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xfi2 fb_n fb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xfc cl_n fb_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends enable_control
