@@ -15,8 +15,9 @@ xdc4 pbias pbias vdds vdds sg13_lv_pmos w=0.5u l=4u
 xdp1 pbias_t pbias_t vdds vdds sg13_lv_pmos w=0.5u l=4u
 xdp2 pbias_t pbias_t vdds vdds sg13_lv_pmos w=0.5u l=4u
 
-* every tail takes its gate from pbias_line and pbias_t_line, which bias_filter
-* feeds from the diodes' nodes and holds against vdd through supply steps
+* every tail takes its gate from pbias_line and pbias_t_line, separate ports
+* because the drawn core routes them as their own buses; the top level ties
+* them to the diodes' nodes
 
 * ring, one crossed connection
 * varactor lengths staggered, so that the c-v steps of cells 1 and 3 sit

@@ -11,9 +11,9 @@ frequency with vtune. A differential-to-single-ended amplifier and an inverter
 make the CMOS clock.
 
 ```
- ibias ──► input diodes ──pbias──► bias_filter ──pbias_line────────────► every tail
-              └──► bias_ptat ──pbias_t──► bias_filter ──pbias_t_line (PTAT)► every tail
-                           (rhigh in series, MIM to vdd, bypassed until clk runs)
+ ibias ──► bias_input (common-gate nmos, gate from vref) ──► input diodes ──pbias──► every tail
+                                       input diodes ──► bias_ptat ──pbias_t (PTAT)──► every tail
+                           (both lines held against vdd by MIM capacitors)
  vref ───► bias_ota ◄── vrep ── replica_cell
               └─► output stage ──nbias──► loads of every delay cell and of the replica
  vtune, vb ──► I-MOS varactors on every cell output
@@ -148,8 +148,8 @@ under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 |---|---|---|---|
 | vdd, vss | supply | 1.20 V (1.08 to 1.32 V), 0 V | the only supply |
 | en | input | CMOS, active high | asynchronous, low turns every branch off and holds clk low once clk has fallen, so a high phase always finishes |
-| ibias | input | 1.0 uA sunk by the PMU | gate and drain of the input diodes; the tails take a filtered copy held against vdd |
-| vref | input | 0.30 V | swing reference, draws no DC current |
+| ibias | input | 1.0 uA sunk by the PMU | reaches the input diodes through a common-gate NMOS that holds the pin near 0.35 V (0.35 to 0.39 V over the corners), so the pin's capacitance stays off the tails' lines; the sink must hold its current down to about 0.3 V; the benches use 1 pF on the pin, and one case 2 pF, which adds about 0.6 points to the supply-step figure; falls to vss while en is low |
+| vref | input | 0.30 V | swing reference, also sets the ibias pin's level; draws no DC current |
 | vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
 | vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
 | clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and after enable until bias and ring have settled (first rising edge 1.3 us after en at fast_hot, 1.6 us at typical, 2.1 us at slow_cold), and it starts and stops only in a low phase |
