@@ -12,7 +12,11 @@ datasheet were built, from a clean CI run, the plots, the notes, the cells
 and the layout script, with five runs of its own (an en fall swept before a
 clk edge, supply steps on the whole circuit and on the current-starved ring
 used today, the sweep bench on the core with the kit's pre-layout device
-parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
+parasitics, and C-V runs of single varactors). That gave DR25 to DR33. The
+design with the filtered bias lines was reviewed once more after it landed,
+from a clean CI run, a supply step held 60 us, a ``.noise`` run of the
+reference path and the clk periods of the start-up and supply-step
+waveforms read against DC-started runs, which gave DR34 to DR38.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +335,8 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
      - With vref at 0 V and ibias present the supply current is neither
        printed nor bounded.
      - costs margin on a mode (reference absent)
-     - Not fixed yet.
+     - Not fixed yet; the restart bench prints the supply current with
+       ibias absent (noref_supply_ua), not yet with vref at 0 V.
      - none yet
    * - DR32
      - The model's supply coefficient was fitted 0.4 us after a 0.6 us
@@ -350,3 +355,68 @@ parasitics, and C-V runs of single varactors). That gave DR25 to DR33.
      - Not fixed yet. Varactors on staggered thresholds, drawn and
        extracted again (listed in signoff/pending).
      - temperature_span row
+   * - DR34
+     - supply_step_pct judged each period against the last four periods of
+       its own 2.5 us segment while the filtered lines settled with about
+       10 to 14 us, so it printed 3.45 % at typical where the deviation from
+       the DC-started period at the same supply was 5.9 % (6.7 % at
+       slow_cold).
+     - blocked a row: supply_step_pct passed while the circuit missed it
+     - The supply_step bench runs its own DC-started references at the
+       three supplies of its sequence and judges every period against the
+       one at its segment's supply; the rows run at -40 and 105 C at every
+       corner. The filter is replaced by a common-gate NMOS between the pin
+       and the input diodes, so the lines are the diodes' nodes and settle
+       in about 0.4 us (note on the ibias pin's common-gate stage). The
+       deviation is still up to 6.3 % at -40 C (listed in signoff/pending).
+     - own rows supply_step_pct and supply_ripple_pct at -40 and 105 C at
+       every corner (supply_step bench)
+   * - DR35
+     - clk was released on lines that had not settled, and the start-up
+       count took its settled period from the run's own last cycles, so it
+       counted cycles 13 to 30 % slow as settled after the supply ramp.
+     - broke the product at power-up
+     - The startup and restart benches judge the count, startup_overshoot
+       and startup_short_pulse against DC-started runs of the same deck, and
+       the own rows startup_settling and restart_settling hold every clk
+       period after the count, over at least 4 us, within 2 % of the
+       DC-started period for the en edge, the supply ramp and ibias lost for
+       3 us and back. With the common-gate stage the lines settle before
+       the timers release clk, and the figures are within 0.9 to 1.4 %.
+     - own rows startup_settling and restart_settling at every corner
+   * - DR36
+     - The loss delay acted on det and vok together, so a vref loss while
+       clk ran was ignored for about 0.3 us while the loop drove nbias up
+       and the ring over-sped.
+     - broke a mode (reference lost while running)
+     - The delay acts on det alone and vok clears present at once through
+       a faster comparator tail; a restart clears clk_en only while clk is
+       low, with a timer that ends a clk high phase longer than any settled
+       one when the ring has stopped (note on the lost reference and the
+       restart).
+     - restart bench with vref stepped from 0.3 to 0 V while clk runs,
+       judged by restart_overshoot, restart_short_pulse and clk_noref_v at
+       every corner
+   * - DR37
+     - The filter's 5.3 MOhm resistors put 290 nV/rtHz on every tail at
+       10 kHz, and the jitter deck no longer ran, so the datasheet's noise
+       sentence had no run behind it.
+     - costs trust and close-in phase noise
+     - The filter is gone. The jitter deck carries the whole bias path and
+       gives the frequency noise at 1, 10 and 100 kHz and the jitter
+       accumulated over 10 and 100 us at the three corners; pbias carries
+       about 144 nV/rtHz at 10 kHz at typical, and the close-in noise is
+       set by the input diodes and bias_ptat (datasheet, jitter section).
+     - ``make jitter`` at the three corners
+   * - DR38
+     - At ff, -40 C a step from 1.32 to 1.20 V restarted the enable
+       sequence, because det's dip from the lagging pin outlasted the loss
+       delay, and a restart cleared clk_en in any phase.
+     - broke the product at a crossing; broke a mode (restart)
+     - The pin no longer sits on the diodes' node, so it does not pull det
+       down at a step, the loss delay stays on det, and a restart clears
+       clk_en only while clk is low. The supply-step rows at fast_hot with
+       -40 C run without a restart (6.38 %, listed with the -40 C miss), and
+       2 pF on the pin adds about 0.6 points at typical.
+     - supply_step_pct at -40 C at every corner; supply_step_pin_2pf at
+       typical
