@@ -13,7 +13,9 @@ xcg pbias casn ibias vss sg13_lv_nmos w=2u l=1u ng=4
 * a supply ramp with en high or when ibias returns the unit carries nothing
 xsw vdds ena_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xfu casn pbias vdds vdds sg13_lv_pmos w=0.5u l=4u
-xfs casn present vdds vdds sg13_lv_pmos w=0.15u l=30u
+* the start source's well is on vdd: on the switched supply the held
+* operating point of the benches came out nan in some mismatch samples
+xfs casn present vdds vdd sg13_lv_pmos w=0.15u l=30u
 xf vss vref casn casn sg13_lv_pmos w=1u l=1u
 
 * smooths the unit's share of a supply step, since each mV the gate moves

@@ -66,7 +66,7 @@ xrs det ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 * so vnone rises once vref is below about 4.6 n kT/q (0.12 to 0.2 V)
 * the ratio sets the threshold rather than a device threshold, which moves
 * the current of one device by four decades over the corners
-* the tail is four times a leaker, so vok falls 25 to 45 ns after a vref
+* the tail is four times a leaker, so vok falls 25 to 50 ns after a vref
 * loss, where a 100u leaker took 60 to 130 ns while the loop drove nbias up;
 * it is switched off while det is low, so that it draws nothing with ibias
 * absent
@@ -92,7 +92,7 @@ xra1 raw raw_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xra2 raw raw_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * loss delay
-* once clk runs, a det dip shorter than the delay (0.3 us at typical, 0.16 us
+* once clk runs, a det dip shorter than the delay (0.3 us at typical, 0.17 us
 * at ff, -40 C), as when vdd steps down and the ibias pin lags it, must not
 * restart the sequence, so lost charges slowly from a leaker-sized source and
 * is cleared at once; while clk is held, and with en low, lost follows at

@@ -392,8 +392,8 @@ waveforms read against DC-started runs, which gave DR34 to DR38.
      - The delay acts on det alone and vok clears present at once through
        a faster comparator tail; a restart clears clk_en only while clk is
        low, with a timer that ends a clk high phase longer than any settled
-       one when the ring has stopped (note on the lost reference and the
-       restart).
+       one when the ring has stopped (design note "Reference lost while
+       the clock runs").
      - restart bench with vref stepped from 0.3 to 0 V while clk runs,
        judged by restart_overshoot, restart_short_pulse and clk_noref_v at
        every corner
@@ -405,7 +405,7 @@ waveforms read against DC-started runs, which gave DR34 to DR38.
      - The filter is gone. The jitter deck carries the whole bias path and
        gives the frequency noise at 1, 10 and 100 kHz and the jitter
        accumulated over 10 and 100 us at the three corners; pbias carries
-       about 144 nV/rtHz at 10 kHz at typical, and the close-in noise is
+       about 143 nV/rtHz at 10 kHz at typical, and the close-in noise is
        set by the input diodes and bias_ptat (datasheet, jitter section).
      - ``make jitter`` at the three corners
    * - DR38
