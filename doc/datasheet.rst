@@ -57,8 +57,11 @@ Pins
        so the pin's capacitance stays off the tails' lines and a supply step
        moves no tail's Vsg beyond a few mV. The sink must hold its current
        down to about 0.3 V. The benches use 1 pF on the pin, and one case
-       2 pF, which adds about 0.6 points to the supply-step figure. Falls to
-       vss while en is low.
+       2 pF, which adds about 0.6 points to the supply-step figure. No
+       supply step restarts the enable sequence with up to 4 pF at ff,
+       -40 C, the largest case run. The supply-step rows are met with 1 pF
+       at 105 C and missed at -40 C (listed as open). Falls to vss while en
+       is low.
    * - vref
      - input
      - 0.30 V
@@ -457,7 +460,7 @@ The current of each block at typical was measured by the current_budget
 testbench (``make current-budget``), which wires the blocks as the top level
 does, with a 0 V source in each block's supply. Each current is averaged over
 ten whole clk cycles after 0.8 us of settling, at vtune 0.65 V, where the
-oscillator ran at 8.15 MHz. The load buffer on clk is not counted. The blocks
+oscillator ran at 8.19 MHz. The load buffer on clk is not counted. The blocks
 are schematics and the ring core is extracted.
 
 .. list-table::
@@ -466,19 +469,19 @@ are schematics and the ring core is extracted.
    * - Block
      - Current (uA)
    * - enable_control
-     - 0.41
+     - 0.59
+   * - bias_input (the pin stage's follower and its pbias unit)
+     - 0.26
    * - bias_ptat
      - 0.28
-   * - bias_filter
-     - 0.00
    * - bias_ota
-     - 2.71
+     - 2.73
    * - ring_core (with the 1.0 uA reference through its input diodes)
-     - 7.99
+     - 8.04
    * - clock_buffer
-     - 3.63
+     - 3.66
    * - Total
-     - 15.02 (18.03 uW)
+     - 15.55 (18.66 uW)
 
 The power row is judged by the power bench at vtune trimmed for 8.0 MHz.
 

@@ -32,15 +32,15 @@ it.
      - 1057 % at -40 C (a restart of the enable sequence), 3.72 % at 105 C
      - 6.30 % at -40 C, 2.81 % at 105 C
    * - supply_step_pct with 2 pF on the pin, typical
-     - 6.01 %
-     - 5.42 %
+     - 6.01 % (27 C)
+     - 5.42 % at 27 C, 6.92 % at -40 C
    * - clk periods after the start-up count, against the DC-started period,
        typical (startup_settling)
      - 5.5 to 27.6 %
      - 0.9 to 1.1 %
    * - noise of the tails' line at 10 kHz, typical
      - 290 nV/rtHz
-     - see the datasheet's noise table
+     - 143 nV/rtHz on pbias, 346 nV/rtHz on pbias_t (``make jitter``)
    * - area of the parts
      - about 3400 um2 (two 0.5/1800 um rhigh, MIMs of 30 and 26 um)
      - about 1900 um2, mostly MIM (37, 18 and 13 um squares), which can
@@ -62,10 +62,11 @@ Why the parts are as they are
   drawn core and the drains and junctions of the devices on it. A step
   leaves that share of the step on the line until the diodes have moved the
   charge, about 6 ns of the whole reference for pbias. The MIM to vdd
-  spreads that error over about two clk cycles. With no MIM the worst
-  period after a step was 8.6 % off at typical, with the lines' wire
-  estimate to vss 6.3 % only once the inter-block lines were taken to run
-  under a vdd shield, and 4.7 and 4.0 % with 1 and 2 pF on both lines.
+  spreads that error over about two clk cycles. In the variant with the
+  stage's gate from a PTAT unit, at typical and 27 C, the worst period
+  after a step was 8.6 % off with no MIM and the lines' wire estimate to
+  vss, 6.3 % once the inter-block lines were taken to run under a vdd
+  shield, and 4.7 and 4.0 % with 1 and 2 pF on both lines.
 - 2 pF on the PTAT line made the PTAT loop take several microseconds to
   pull the line down after a supply ramp with en high, and 1 pF still gave
   25.4 cycles and 5.4 % of settling error at typical, so pbias_t has 0.5 pF.
@@ -88,5 +89,13 @@ Why the parts are as they are
   that alone was worth 3.3 points of supply_step_pct (10.6 against 7.3 %).
 
 The step figure is still missed at -40 C (6.30 % against at most 5) and
-with 2 pF on the pin (5.42 %). Both stand in signoff/pending with the
-attempts above.
+with 2 pF on the pin (5.42 % at 27 C). Both stand in signoff/pending with
+the attempts above.
+
+At ff, -40 C (fast_hot with its temperature at -40 C) no step restarts the
+enable sequence: supply_step_pct is 6.40 % with 1 pF on the pin, 7.08 %
+with 2 pF and 7.93 % with 4 pF, where a restart costs a clk period of
+about 1.1 us (815 %). slow_cold with 2 pF at -40 C gives 6.61 %. These
+come from ``signoff sim`` runs of the supply_step bench with its
+temperature set to -40 C and the pin's capacitance set by its parameter,
+on schematic blocks with the extracted core.

@@ -148,7 +148,7 @@ under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 |---|---|---|---|
 | vdd, vss | supply | 1.20 V (1.08 to 1.32 V), 0 V | the only supply |
 | en | input | CMOS, active high | asynchronous, low turns every branch off and holds clk low once clk has fallen, so a high phase always finishes |
-| ibias | input | 1.0 uA sunk by the PMU | reaches the input diodes through a common-gate NMOS that holds the pin near 0.35 V (0.35 to 0.39 V over the corners), so the pin's capacitance stays off the tails' lines; the sink must hold its current down to about 0.3 V; the benches use 1 pF on the pin, and one case 2 pF, which adds about 0.6 points to the supply-step figure; falls to vss while en is low |
+| ibias | input | 1.0 uA sunk by the PMU | reaches the input diodes through a common-gate NMOS that holds the pin near 0.35 V (0.35 to 0.39 V over the corners), so the pin's capacitance stays off the tails' lines; the sink must hold its current down to about 0.3 V; the benches use 1 pF on the pin, and one case 2 pF, which adds about 0.6 points to the supply-step figure; no supply step restarts the enable sequence with up to 4 pF at ff, -40 C (the largest case run), but the supply-step rows are met with 1 pF only at 105 C and missed at -40 C (listed in signoff/pending); falls to vss while en is low |
 | vref | input | 0.30 V | swing reference, also sets the ibias pin's level; draws no DC current |
 | vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
 | vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
