@@ -10,7 +10,7 @@
 
 * bias nodes near their working levels in the held runs, and on vss in the
 * runs from zero supply, as in the enabled state
-.nodeset v(xh.xdut.pbias)={dcstart*(vdd-0.54)} v(xh.xdut.pbias_t)={dcstart*(vdd-0.54)} v(xh.ibias)={dcstart*0.37}
+.nodeset v(xh.ibias)={dcstart*0.37}
 + v(xh.xdut.xin.casn)={dcstart*0.69} v(xh.xdut.nbias)={dcstart*0.65} v(xh.xdut.vrep)={dcstart*0.3}
 + v(xh.xsink.bc)={dcstart*0.33} v(xh.xsink.ref)={dcstart*0.41} v(xh.xsink.xr)={dcstart*0.18}
 + v(xh.xsink.xo)={dcstart*0.17} v(xh.xsink.xc)={dcstart*0.28}

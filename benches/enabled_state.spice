@@ -14,6 +14,9 @@
 * bias nodes and the reference sink's inner nodes near their working
 * levels, since with the pin's common-gate stage the held operating point
 * failed in some mismatch samples, from nan in the sink's first iteration
-.nodeset v(xh.xdut.pbias)={vdd-0.54} v(xh.xdut.pbias_t)={vdd-0.54} v(xh.ibias)=0.37
+* none of them follows vdd: decks that alter the supply keep the corner's
+* vdd parameter, and nodesets of the tails' lines set from it stopped the
+* operating point at 1.20 V in runs whose corner sets 1.08 or 1.32 V
+.nodeset v(xh.ibias)=0.37
 + v(xh.xdut.xin.casn)=0.69 v(xh.xdut.nbias)=0.65 v(xh.xdut.vrep)=0.3
 + v(xh.xsink.bc)=0.33 v(xh.xsink.ref)=0.41 v(xh.xsink.xr)=0.18 v(xh.xsink.xo)=0.17 v(xh.xsink.xc)=0.28

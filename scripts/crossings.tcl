@@ -5,9 +5,9 @@ namespace eval crossings {
         clock {delay_cell, replica_cell, ring_core, clock_buffer}
         loop {bias_ota, replica_cell}
         startup {enable_control}
-        restart {enable_control detector and loss delay, bias_filter}
+        restart {enable_control detector and loss delay, bias_input}
         supply {bias_ptat}
-        supply_step {ring_core bias lines, enable_control detector, bias_ota output stage}
+        supply_step {ring_core bias lines, bias_input, enable_control detector, bias_ota output stage}
     }
 }
 
