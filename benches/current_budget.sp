@@ -12,12 +12,12 @@ vsup_core vdd vdd_core 0
 vsup_buffer vdd vdd_buffer 0
 vsup_input vdd vdd_input 0
 
-xen vdd_enable 0 en pbias vref phase ena ena_n present run run_n clk_en clk_en_n enable_control
-xin vdd_input 0 ena_n present vref ibias pbias pbias_t bias_input
-xptat vdd_ptat 0 present ena_n run pbias pbias_t bias_ptat
-xota vdd_ota 0 ena_n run run_n pbias vref vrep nbias pbias_t bias_ota
-xcore vdd_core 0 ena_n pbias pbias_t nbias vtune vb ringp ringn vrep pbias pbias_t ring_core
-xbuf vdd_buffer 0 ena_n pbias ringp ringn clk_en clk_en_n phase clk clock_buffer
+xen vdd_enable 0 en pbias vref phase ena ena_n present run run_n clk_en clk_en_n power_down enable_control
+xin vdd_input 0 power_down present vref ibias pbias pbias_t bias_input
+xptat vdd_ptat 0 present power_down run pbias pbias_t bias_ptat
+xota vdd_ota 0 power_down run run_n pbias vref vrep nbias pbias_t bias_ota
+xcore vdd_core 0 power_down pbias pbias_t nbias vtune vb ringp ringn vrep pbias pbias_t ring_core
+xbuf vdd_buffer 0 power_down pbias ringp ringn clk_en clk_en_n phase clk clock_buffer
 
 cwb ibias 0 20f
 cwl pbias vdd 20f
@@ -25,7 +25,7 @@ cwt pbias_t vdd 20f
 cwp ringp 0 5f
 cwn ringn 0 5f
 cwe ena 0 10f
-cwen ena_n 0 10f
+cwd power_down 0 10f
 cwph phase 0 2f
 cwin en 0 5f
 

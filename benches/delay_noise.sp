@@ -29,14 +29,14 @@ istep ibias 0 pwl(0 0 2.4u 0 2.41u 30n)
 * bias path and core as the top level wires them, with phase on vdd and the
 * amplifier run from en as in the loop bench, so that the operating point
 * needs no timer state
-xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
-xin vdd 0 ena_n present vref ibias pbias pbias_t bias_input
-xptat vdd 0 present ena_n en pbias pbias_t bias_ptat
-xota vdd 0 ena_n en 0 pbias vref vrep nbias pbias_t bias_ota
-xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
+xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n power_down enable_control
+xin vdd 0 power_down present vref ibias pbias pbias_t bias_input
+xptat vdd 0 present power_down en pbias pbias_t bias_ptat
+xota vdd 0 power_down en 0 pbias vref vrep nbias pbias_t bias_ota
+xcore vdd 0 power_down pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
 
 * clock buffer as the last stage's load, held enabled, with its clk load
-xbuf vdd 0 ena_n pbias outp outn vdd 0 phase_out clk clock_buffer
+xbuf vdd 0 power_down pbias outp outn vdd 0 phase_out clk clock_buffer
 xload clk_buffered clk vdd 0 sg13g2_buf_2
 cwire clk 0 10f
 
@@ -47,7 +47,7 @@ cwt pbias_t vdd 20f
 cwp outp 0 5f
 cwn outn 0 5f
 cwe ena 0 10f
-cwen ena_n 0 10f
+cwd power_down 0 10f
 cwin en 0 5f
 
 * copies of the two cell sizes, each driving the other size as its next stage
@@ -119,7 +119,7 @@ ikick outn outp pulse(0 2u 1n 1n 1n 8n)
 .nodeset v(xcore.r3p)=0.09 v(xcore.r3n)=0.09 v(outp)=0.09 v(outn)=0.09
 .nodeset v(xbuf.vsw)={vdd} v(xbuf.cs)=0.64 v(xbuf.na)=0.51 v(xbuf.nb)=0.51 v(xbuf.pm)=0.38
 .nodeset v(xbuf.hold)={vdd} v(xbuf.vgate)={vdd} v(phase_out)=0.38 v(clk)={vdd}
-.nodeset v(ena)={vdd} v(ena_n)=0 v(present)={vdd} v(xenable.vsd)={vdd}
+.nodeset v(ena)={vdd} v(ena_n)=0 v(power_down)=0 v(present)={vdd} v(xenable.vsd)={vdd}
 .nodeset v(xenable.enl)={vdd} v(xenable.enl_n)=0 v(xenable.le)={vdd} v(xenable.le_n)=0
 .nodeset v(xenable.go)={vdd} v(xenable.go_n)=0 v(xenable.raw)={vdd} v(xenable.raw_n)=0
 .nodeset v(xenable.lost)=0 v(xenable.present_n)=0 v(xenable.cl_n)=0 v(xenable.vnone)=0

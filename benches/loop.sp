@@ -22,18 +22,18 @@ ren en_src en 1k
 * phase on vdd keeps both latches transparent, since there is no clock buffer
 * the amplifier's run comes from en here, because the timer nodes, charged
 * to vdd with no dc path, leave the operating point unsolved
-xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n enable_control
-xptat vdd 0 present ena_n en pbias pbias_t bias_ptat
-xota vdd 0 ena_n en 0 pbias vref vrep nbias_ota pbias_t bias_ota
+xenable vdd 0 en pbias vref vdd ena ena_n present timer_run timer_run_n clk_en clk_en_n power_down enable_control
+xptat vdd 0 present power_down en pbias pbias_t bias_ptat
+xota vdd 0 power_down en 0 pbias vref vrep nbias_ota pbias_t bias_ota
 
 * amplifier rails
 * two more amplifiers with their replica input held 50 mV off vref either
 * way, about five times the regulation window, so that each output sits at
 * the end it can reach at this corner with the inputs at their working level
 vdown vrep_down vref dc 0.05
-xdown vdd 0 ena_n en 0 pbias vref vrep_down nbias_down pbias_t bias_ota
+xdown vdd 0 power_down en 0 pbias vref vrep_down nbias_down pbias_t bias_ota
 vup vrep_up vref dc -0.05
-xup vdd 0 ena_n en 0 pbias vref vrep_up nbias_up pbias_t bias_ota
+xup vdd 0 power_down en 0 pbias vref vrep_up nbias_up pbias_t bias_ota
 
 * loop broken between the output stage and the loads,
 * with series voltage and shunt current injection
@@ -42,7 +42,7 @@ iinj 0 nbias dc 0 ac 0
 
 * the ring sits at its balanced operating point, not oscillating; that is
 * acceptable here, since its loads still present their gates to nbias
-xcore vdd 0 ena_n pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
+xcore vdd 0 power_down pbias pbias_t nbias vtune vb outp outn vrep pbias pbias_t ring_core
 
 * bias nodes start near their values; .nodeset, since the operating point ignores .ic
 .nodeset v(pbias)={vdd-0.55} v(pbias_t)={vdd-0.55} v(vrep)=0.3

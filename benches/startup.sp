@@ -1,4 +1,4 @@
-RobustRingClock startup: cycles and clean clk from enable, from a supply ramp and through an en fall
+RobustRingClock startup: cycles and clean clk from enable, from a supply ramp and through an en fall swept over a clk period
 .include cells/ring_core.spice
 .include cells/robustringclock.spice
 .include benches/ibias_sink.spice
@@ -37,6 +37,45 @@ foreach vt 0.3 0.65
   tran 1n 2u
   wrdata startup_dc_$vt v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 end
+
+* en fall swept over one clk period at vtune 0.65 V, from the enabled state
+* the edges come from a run at the sweep's own step, which each position's
+* run repeats up to its fall; en falls within 1 ns, centred on the position
+* 0.25 ns steps, since at 0.5 ns four of the twelve runs stopped on a
+* timestep too small as go fell (typical)
+tran 0.25n 1.2u
+let vmid = 0.5*$vhigh
+meas tran first_rise when v(clk)=vmid rise=1 td=0.8u
+set after = "$&first_rise"
+meas tran first_fall when v(clk)=vmid fall=1 td=$after
+set after = "$&first_fall"
+meas tran next_rise when v(clk)=vmid rise=1 td=$after
+let falls = vector(12)
+let falls[0] = first_rise + 1n
+let falls[1] = first_rise + 10n
+let falls[2] = 0.5*(first_rise + first_fall)
+let falls[3] = first_fall - 2n
+let falls[4] = first_fall + 2n
+let falls[5] = 0.5*(first_fall + next_rise)
+let falls[6] = next_rise - 20n
+let falls[7] = next_rise - 10n
+let falls[8] = next_rise - 5n
+let falls[9] = next_rise - 3n
+let falls[10] = next_rise - 2n
+let falls[11] = next_rise - 1n
+set settled = $curplot
+foreach position 1 2 3 4 5 6 7 8 9 10 11 12
+  setplot $settled
+  let fall_begin = falls[$position - 1] - 0.5n
+  let fall_end = fall_begin + 1n
+  let stop_at = fall_begin + 0.5u
+  set fall_begin = "$&fall_begin"
+  set fall_end = "$&fall_end"
+  set stop_at = "$&stop_at"
+  alter @ven[pwl] = [ 0 $vhigh $fall_begin $vhigh $fall_end 0 ]
+  tran 0.25n $stop_at
+  wrdata startup_enfall_0.65_$position v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
+end
 alterparam dcstart=0
 reset
 
@@ -64,22 +103,6 @@ echo "parked_nbias_v = $&nbias_parked"
 echo "parked_vrep_v = $&vrep_parked"
 echo "parked_det_v = $&det_parked"
 echo "parked_ota_out_from_supply_v = $&out_from_supply"
-
-* en fall 10 ns after a clk rising edge, in the same deck: the edge is the
-* first one 4 us after en in the run above (vtune 0.65 V), and this run
-* repeats that run exactly up to the fall
-let vfinal = v(vdd)[length(v(vdd))-1]
-let vmid = 0.5*vfinal
-meas tran edge when v(clk)=vmid rise=1 td=4.5u
-let fall_at = edge + 10n
-let fall_end = fall_at + 1n
-let stop_at = fall_at + 0.5u
-set fall_at = "$&fall_at"
-set fall_end = "$&fall_end"
-set stop_at = "$&stop_at"
-alter @ven[pwl] = [ 0 0 0.5u 0 0.501u $vhigh $fall_at $vhigh $fall_end 0 ]
-tran 1n $stop_at
-wrdata startup_enfall_0.65 v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 
 * 5 us supply ramp with en tied high; each run lasts 8 us beyond the ramp,
 * more than 4 us beyond a count of 20 cycles of 125 ns

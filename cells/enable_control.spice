@@ -1,5 +1,5 @@
 * enable latch, reference-present detector, settling timers and clk_en latch
-.subckt enable_control vdd vss en pbias vref phase ena ena_n present run run_n clk_en clk_en_n
+.subckt enable_control vdd vss en pbias vref phase ena ena_n present run run_n clk_en clk_en_n power_down
 
 * phase is the clock buffer's output node, high while clk is low
 xphn phase_n phase vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -27,11 +27,27 @@ xe8 ed enl vss vss sg13_lv_nmos w=0.15u l=0.13u
 xe9 enl enl_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xe10 enl enl_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* en buffers, about 2 ns into 300 fF of switch gates at ss
+* en buffers, for the detector and the timers
 xbn ena_n enl vss vss sg13_lv_nmos w=1u l=0.13u
 xbp ena_n enl vdd vdd sg13_lv_pmos w=2u l=0.13u
 xan ena ena_n vss vss sg13_lv_nmos w=1u l=0.13u
 xap ena ena_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* power-down, en latched low and clk_en low
+* ring, buffer and bias blocks stay on until clk_en has fallen, since an en
+* fall just before a clk rising edge passes the open en latch, while clk_en
+* clears only in the next low phase; powered down with ena_n, they cut
+* that edge's pulse
+xon1 idle enl vss vss sg13_lv_nmos w=0.15u l=0.13u
+xon2 idle clk_en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xop1 idle enl op vdd sg13_lv_pmos w=0.3u l=0.13u
+xop2 op clk_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xin1 idle_n idle vss vss sg13_lv_nmos w=0.3u l=0.13u
+xin2 idle_n idle vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* about 2 ns into 300 fF of switch gates at ss
+xdn power_down idle_n vss vss sg13_lv_nmos w=1u l=0.13u
+xdp power_down idle_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * ibias detector, one tail unit against the leaker
 xsw vsd ena_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -18,6 +18,12 @@
 # the DC-started period.  The highest clk with a reference missing is taken
 # from the en edge where it is missing from the start, and from 0.5 us after
 # a vref step.
+#
+# An en fall is swept over a clk period in numbered runs from the enabled
+# state (startup_enfall_VTUNE_N); a kind given as enfall:N needs the runs 1
+# to N.  Their pulses are judged from 0.5 us, where the DC-started run's
+# release has passed, and each run also reports the last clk high pulse and
+# how many pulses began after the fall.
 
 source [file join [file dirname [file normalize [info script]]] .. model measure.tcl]
 
@@ -33,6 +39,7 @@ namespace eval startup {
     variable settling_window 4e-6
     variable noref_allowance 0.5e-6
     variable noref_window 1e-6
+    variable enfall_from 0.5e-6
     variable kinds {dc enable ramp enfall vrefstep ibias noibias novref}
     variable counted {enable ramp ibias}
     variable unreferred {noibias novref}
@@ -237,7 +244,8 @@ proc startup::pulses {rows} {
     return $pulses
 }
 
-# an en fall run must hold an en fall and end with clk low
+# an en fall run must hold an en fall and end with clk low; returns the
+# time of the fall through half the final supply
 proc startup::check_enfall {rows} {
     set final [lindex $rows end]
     if {[lindex $final 1] > 0.1 * [lindex $final 3]} {
@@ -247,21 +255,54 @@ proc startup::check_enfall {rows} {
     set previous {}
     foreach row $rows {
         if {$previous ne {} && [lindex $previous 2] >= $level && [lindex $row 2] < $level} {
-            return
+            lassign $previous last_time - last_en
+            lassign $row time - en
+            return [expr {$last_time + ($level - $last_en) / ($en - $last_en) * ($time - $last_time)}]
         }
         set previous $row
     }
     error "no en fall found"
 }
 
+# {since_rise last_pulse later} of an en fall run: the time from the last
+# clk rising edge before the fall to the fall, the width of the last clk
+# high pulse, and the number of pulses that began after the fall
+proc startup::enfall_summary {rows} {
+    set fall [check_enfall $rows]
+    set pulses [pulses $rows]
+    if {[llength $pulses] == 0} {
+        error "no clk pulse"
+    }
+    set since_rise {}
+    set later 0
+    foreach pulse $pulses {
+        lassign $pulse rise
+        if {$rise <= $fall} {
+            set since_rise [expr {$fall - $rise}]
+        } else {
+            incr later
+        }
+    }
+    if {$since_rise eq {}} {
+        error "no clk rising edge before the en fall"
+    }
+    lassign [lindex $pulses end] rise end
+    return [list $since_rise [expr {$end - $rise}] $later]
+}
+
 # returns {overshoot_pct short_pulse_pct} against the DC-started period
 proc startup::cleanness {rows kind period} {
+    variable enfall_from
+    set pulses [pulses $rows]
     if {$kind eq "enfall"} {
         check_enfall $rows
+        set pulses [lmap pulse $pulses {
+            if {[lindex $pulse 0] < $enfall_from} continue
+            set pulse
+        }]
     } elseif {$kind ni {enable ramp vrefstep ibias}} {
         error "unknown run kind '$kind'"
     }
-    set pulses [pulses $rows]
     if {[llength $pulses] < 2} {
         error "only [llength $pulses] clk pulses"
     }
@@ -348,6 +389,15 @@ proc startup::judge {name kind rows reference} {
         puts "overshoot_pct = [format %.3f $overshoot]"
         puts "short_pulse_pct = [format %.3f $shortest]"
     }
+    if {$kind eq "enfall"} {
+        if {[catch {enfall_summary $rows} summary]} {
+            puts "$name: no en fall summary ($summary)"
+        } else {
+            lassign $summary since_rise last_pulse later
+            puts [format "%s: en fall %.1f ns after a clk rising edge, last clk high pulse %.1f ns (%.1f %% of the DC-started period), %d pulses began after the fall" \
+                $name [expr {1e9 * $since_rise}] [expr {1e9 * $last_pulse}] [expr {100.0 * $last_pulse / $period}] $later]
+        }
+    }
 }
 
 # judges every run in directory against the DC-started run at its vtune;
@@ -360,27 +410,40 @@ proc startup::main {directory needed} {
         puts "startup: no run kinds given"
         return 1
     }
-    foreach kind $needed {
-        if {$kind ni $kinds || $kind eq "dc"} {
-            puts "startup: unknown run kind '$kind'"
+    set positions {}
+    foreach item $needed {
+        if {![regexp {^([a-z]+)(?::([0-9]+))?$} $item -> kind count] || $kind ni $kinds || $kind eq "dc"} {
+            puts "startup: unknown run kind '$item'"
             return 1
         }
+        if {$count ne {}} {
+            if {$count < 1} {
+                puts "startup: no runs asked of kind '$kind'"
+                return 1
+            }
+            dict set positions $kind $count
+        }
     }
-    set files [lsort [glob -nocomplain -directory $directory startup_*]]
+    set files [lsort -dictionary [glob -nocomplain -directory $directory startup_*]]
     if {[llength $files] == 0} {
         puts "startup: no waveform files in $directory"
         return 1
     }
     set failures 0
     set found {}
+    set numbered {}
     set runs {}
     set references {}
     foreach path $files {
         set name [file tail $path]
-        if {![regexp {^startup_([a-z]+)_([0-9.]+)$} $name -> kind vtune] || $kind ni $kinds} {
+        if {![regexp {^startup_([a-z]+)_([0-9.]+)(?:_([0-9]+))?$} $name -> kind vtune position]
+                || $kind ni $kinds || ($position ne {}) != [dict exists $positions $kind]} {
             puts "$name: unknown run kind"
             incr failures
             continue
+        }
+        if {$position ne {}} {
+            dict lappend numbered $kind [scan $position %d]
         }
         if {$kind eq "dc"} {
             if {[catch {read_reference $path} reference]} {
@@ -414,10 +477,25 @@ proc startup::main {directory needed} {
         }
         judge $name $kind $rows $reference
     }
-    foreach kind $needed {
+    foreach item $needed {
+        set kind [lindex [split $item :] 0]
         if {$kind ni $found} {
             puts "startup: no $kind run in $directory"
             incr failures
+        } elseif {[dict exists $positions $kind]} {
+            set have [dict get $numbered $kind]
+            for {set position 1} {$position <= [dict get $positions $kind]} {incr position} {
+                if {$position ni $have} {
+                    puts "startup: no $kind run $position in $directory"
+                    incr failures
+                }
+            }
+            foreach position $have {
+                if {$position < 1 || $position > [dict get $positions $kind]} {
+                    puts "startup: $kind run $position beyond the [dict get $positions $kind] asked"
+                    incr failures
+                }
+            }
         }
     }
     return [expr {$failures > 0}]

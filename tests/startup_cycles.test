@@ -281,6 +281,28 @@ test enfall-no-fall {an en fall run with en high throughout fails} -body {
     startup::cleanness [pulse_rows [steady 100 16] 2000] enfall 100e-9
 } -returnCodes error -result {no en fall found}
 
+test enfall-release-left-out {pulses of an en fall run before 0.5 us are not judged, later ones are} -body {
+    set early [concat {{100 110}} [steady 200 15]]
+    set late [concat [steady 100 6] {{700 710}} [steady 800 8]]
+    list [near_pair [startup::cleanness [pulse_rows $early 2000 en_fall 1610] enfall 100e-9] 0.0 50.0] \
+        [near_pair [startup::cleanness [pulse_rows $late 2000 en_fall 1610] enfall 100e-9] 0.0 10.0]
+} -result {1 1}
+
+test enfall-summary-after-edge {an en fall 3 ns after a rising edge lets that pulse finish} -body {
+    lassign [startup::enfall_summary [pulse_rows [steady 100 16] 2000 en_fall 1603]] since_rise last later
+    list [format %.1f [expr {1e9 * $since_rise}]] [format %.1f [expr {1e9 * $last}]] $later
+} -result {3.0 50.0 0}
+
+test enfall-summary-before-edge {an en fall 3 ns before a rising edge with a stretched last pulse} -body {
+    set pulses [concat [steady 100 15] {{1600 1957}}]
+    lassign [startup::enfall_summary [pulse_rows $pulses 2100 en_fall 1597]] since_rise last later
+    list [format %.1f [expr {1e9 * $since_rise}]] [format %.1f [expr {1e9 * $last}]] $later
+} -result {97.0 357.0 1}
+
+test enfall-summary-no-edge {an en fall before any clk rising edge has no summary} -body {
+    startup::enfall_summary [pulse_rows {{600 650}} 1000 en_fall 300]
+} -returnCodes error -result {no clk rising edge before the en fall}
+
 test clean-too-few-pulses {a run with a single clk pulse fails} -body {
     startup::cleanness [pulse_rows [steady 100 1] 1000] enable 100e-9
 } -returnCodes error -result {only 1 clk pulses}
@@ -535,6 +557,7 @@ test main-no-pulses {a run with no clk pulse prints no cleanness figures} -setup
 startup_enfall_0.65: no cleanness figures (only 0 clk pulses)
 overshoot_pct = none
 short_pulse_pct = none
+startup_enfall_0.65: no en fall summary (no clk pulse)
 }
 
 test main-vref-step-short {a vref step run too short after the allowance prints no clk figure} -setup {
@@ -556,6 +579,77 @@ test missing-run-kind {a run folder without the ramp and en fall runs fails} -se
 } -cleanup {
     removeDirectory partial_run
 } -result 1 -match glob -output {*startup: no ramp run in*startup: no enfall run in*}
+
+# the en fall sweep
+
+test main-enfall-sweep {every position of the sweep is judged, and a runt in one of them is printed} -setup {
+    set directory [makeDirectory sweep_run]
+    write_run $directory startup_dc_0.65 [pulse_rows [steady 20 20] 2000]
+    write_run $directory startup_enfall_0.65_1 [pulse_rows [steady 100 16] 2000 en_fall 1603]
+    write_run $directory startup_enfall_0.65_2 [pulse_rows [concat [steady 100 15] {{1600 1612}}] 2000 en_fall 1598]
+    write_run $directory startup_enfall_0.65_10 [pulse_rows [steady 100 15] 2000 en_fall 1540]
+} -body {
+    startup::main $directory enfall:10
+} -cleanup {
+    removeDirectory sweep_run
+} -result 1 -match glob -output {startup_dc_0.65: *
+startup_enfall_0.65_1: fastest cycle 0.0 % above the DC-started frequency, shortest pulse 50.0 % of its period
+overshoot_pct = 0.000
+short_pulse_pct = 50.000
+startup_enfall_0.65_1: en fall 3.0 ns after a clk rising edge, last clk high pulse 50.0 ns (50.0 % of the DC-started period), 0 pulses began after the fall
+startup_enfall_0.65_2: *
+overshoot_pct = 0.000
+short_pulse_pct = 12.000
+startup_enfall_0.65_2: en fall 98.0 ns after a clk rising edge, last clk high pulse 12.0 ns (12.0 % of the DC-started period), 1 pulses began after the fall
+startup_enfall_0.65_10: *
+overshoot_pct = 0.000
+short_pulse_pct = 50.000
+startup_enfall_0.65_10: en fall 40.0 ns after a clk rising edge, *
+startup: no enfall run 3 in *
+startup: no enfall run 9 in *
+}
+
+test main-enfall-complete {a sweep with every position present passes} -setup {
+    set directory [makeDirectory complete_sweep_run]
+    write_run $directory startup_dc_0.65 [pulse_rows [steady 20 20] 2000]
+    foreach {position fall} {1 1603 2 1640 3 1690} {
+        write_run $directory startup_enfall_0.65_$position [pulse_rows [steady 100 16] 2000 en_fall $fall]
+    }
+} -body {
+    startup::main $directory enfall:3
+} -cleanup {
+    removeDirectory complete_sweep_run
+} -result 0 -match glob -output {*startup_enfall_0.65_3: en fall 90.0 ns after a clk rising edge*}
+
+test main-enfall-beyond {a position beyond the count asked fails} -setup {
+    set directory [makeDirectory beyond_sweep_run]
+    write_run $directory startup_dc_0.65 [pulse_rows [steady 20 20] 2000]
+    foreach position {1 2 3} {
+        write_run $directory startup_enfall_0.65_$position [pulse_rows [steady 100 16] 2000 en_fall 1640]
+    }
+} -body {
+    startup::main $directory enfall:2
+} -cleanup {
+    removeDirectory beyond_sweep_run
+} -result 1 -match glob -output {*startup: enfall run 3 beyond the 2 asked*}
+
+test main-enfall-unnumbered {an unnumbered en fall run where a sweep is asked fails, and a numbered one where none is} -setup {
+    set directory [makeDirectory unnumbered_run]
+    write_run $directory startup_dc_0.65 [pulse_rows [steady 20 20] 2000]
+    write_run $directory startup_enfall_0.65 [pulse_rows [steady 100 16] 2000 en_fall 1640]
+} -body {
+    set first [startup::main $directory enfall:1]
+    file rename [file join $directory startup_enfall_0.65] [file join $directory startup_enfall_0.65_1]
+    list $first [startup::main $directory enfall]
+} -cleanup {
+    removeDirectory unnumbered_run
+} -result {1 1} -match glob -output {*startup_enfall_0.65: unknown run kind
+startup: no enfall run in *startup_enfall_0.65_1: unknown run kind
+startup: no enfall run in *}
+
+test main-bad-count {a count that is no number or zero fails} -body {
+    list [startup::main [temporaryDirectory] {enfall:x}] [startup::main [temporaryDirectory] {enfall:0}]
+} -result {1 1} -output "startup: unknown run kind 'enfall:x'\nstartup: no runs asked of kind 'enfall'\n"
 
 test main-no-reference-needed {the runs with a reference missing need no DC-started run} -setup {
     set directory [makeDirectory noref_run]
