@@ -90,5 +90,21 @@ foreach vt 0.3 0.65
   tran 1n 13u
   wrdata startup_ramp_$vt v(clk) v(en_src) v(vdd) v(xh.xdut.ringp) v(xh.xdut.ringn)
 end
+
+* supply current with en high, ibias present and vref at 0 V, from zero
+* supply as in the enable runs; the run lasts until the current is steady,
+* and the average of its last microsecond is compared with the one before
+alterparam ramp=0
+reset
+alter vtune dc=0.65
+alter vref dc=0
+save i(v.xh.vmeas)
+tran 1n 10.5u
+meas tran novref_early avg i(v.xh.vmeas) from=8.5u to=9.5u
+meas tran novref avg i(v.xh.vmeas) from=9.5u to=10.5u
+let novref_ua = 1e6*novref
+let novref_drift = 100*(novref - novref_early)/novref
+echo "novref_supply_ua = $&novref_ua"
+echo "novref_supply_drift_pct = $&novref_drift"
 .endc
 .end
