@@ -254,8 +254,7 @@ waveforms read against DC-started runs, which gave DR34 to DR38.
      - breaks a mode (disable)
      - en is latched while clk is high, so every block stays on until clk
        has fallen, and clk_en changes only while clk is low.
-     - own row startup_short_pulse, with an en fall 10 ns after a clk rising
-       edge found in the same run
+     - own row startup_short_pulse over the en fall sweep of DR27
    * - DR25
      - The extracted view on which the tuning rows pass lacks the varactors'
        gate-to-contact capacitance. With the kit's pre-layout device
@@ -292,10 +291,14 @@ waveforms read against DC-started runs, which gave DR34 to DR38.
        before a rising edge powers the ring and buffer down at once and
        gives a clk pulse of 2 to 5 ns.
      - breaks a mode (disable)
-     - Not fixed yet. Power down only after clk_en has fallen, with the en
-       fall swept over a whole period.
-     - none yet (the startup bench tries one en fall, 10 ns after a rising
-       edge)
+     - Ring, buffer and bias blocks are powered down only once en is
+       latched low and clk_en has fallen, while the detector and timers
+       still follow the latched en, so clk_en clears in the next low phase
+       and the pulse under way finishes.
+     - own rows startup_short_pulse and startup_overshoot over an en fall
+       swept over one clk period in twelve positions, 1 to 20 ns before a
+       rising edge among them, at every corner (startup bench). Neither
+       row sees a stretched last pulse, which the bench prints per position.
    * - DR28
      - The load array has no dummy rows, each cell's two loads sit in
        different rows, the replica's units sit in the middle row only, and
