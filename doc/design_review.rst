@@ -338,9 +338,12 @@ waveforms read against DC-started runs, which gave DR34 to DR38.
      - With vref at 0 V and ibias present the supply current is neither
        printed nor bounded.
      - costs margin on a mode (reference absent)
-     - Not fixed yet; the restart bench prints the supply current with
-       ibias absent (noref_supply_ua), not yet with vref at 0 V.
-     - none yet
+     - With vref below about 0.15 V a comparator in bias_input pulls the
+       pin stage's gate to vss, so the reference no longer flows through
+       the diodes while the clock is held (design note "Supply current
+       with vref missing").
+     - own row novref_supply_ua (at most 1.0 uA) on the startup bench at
+       every corner
    * - DR32
      - The model's supply coefficient was fitted 0.4 us after a 0.6 us
        supply ramp, which gave 2.2 % of pushing at typical against 1.06 %

@@ -147,12 +147,12 @@ under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 | Pin | Direction | Nominal | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.20 V (1.08 to 1.32 V), 0 V | the only supply |
-| en | input | CMOS, active high | asynchronous, low turns every branch off and holds clk low once clk has fallen, so a high phase always finishes |
+| en | input | CMOS, active high | asynchronous; a fall is latched only while clk is low, clk_en then clears in that low phase, and ring, clock buffer and bias blocks power down only after clk_en has fallen, so a high phase always finishes and no edge is cut |
 | ibias | input | 1.0 uA sunk by the PMU | reaches the input diodes through a common-gate NMOS that holds the pin near 0.35 V (0.35 to 0.39 V over the corners), so the pin's capacitance stays off the tails' lines; the sink must hold its current down to about 0.3 V; the benches use 1 pF on the pin, and one case 2 pF, which adds about 0.6 points to the supply-step figure; no supply step restarts the enable sequence with up to 4 pF at ff, -40 C (the largest case run), but the supply-step rows are met with 1 pF only at 105 C and missed at -40 C (listed in signoff/pending); falls to vss while en is low |
 | vref | input | 0.30 V | swing reference, also sets the ibias pin's level; draws no DC current |
 | vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
 | vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
-| clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and after enable until bias and ring have settled (first rising edge 1.3 us after en at fast_hot, 1.6 us at typical, 2.1 us at slow_cold), and it starts and stops only in a low phase |
+| clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and after enable until bias and ring have settled (first rising edge 1.3 us after en at fast_hot, 1.6 us at typical, 2.1 us at slow_cold), and it starts and stops only in a low phase; the hold after enable and after a restart is still timed by two timers (0.51 to 0.84 us and 0.70 to 1.14 us, fast_hot to slow_cold), so its count is missed at slow_cold (listed) |
 
 ## Layout of the repository
 
