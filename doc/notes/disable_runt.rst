@@ -30,6 +30,9 @@ pulse under way finishes, and the blocks power down a few nanoseconds
 after clk_en has fallen.
 
 Disabled, both inputs of the NOR are low and every block is off as before.
+The restart bench gives a disabled current of 0.014 uA at typical and
+0.199 uA at fast_hot (``signoff sim``, schematic blocks with the extracted
+core), against at most 0.5 uA.
 A latch that powers up set with en low still reaches the disabled state. A
 deck of the whole oscillator at typical, started without an operating point
 from the latched en and clk_en set, with clk high or low, go high or low,
