@@ -15,8 +15,7 @@ xsw vdds ena_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xfu casn pbias vdds vdds sg13_lv_pmos w=0.5u l=4u
 * the start source's well is on vdd: on the switched supply the held
 * operating point of the benches came out nan in some mismatch samples
-xfe fs vbad vdds vdd sg13_lv_pmos w=2u l=0.13u
-xfs casn present fs vdd sg13_lv_pmos w=0.15u l=30u
+xfs casn present vdds vdd sg13_lv_pmos w=0.15u l=30u
 xf vss vref casn casn sg13_lv_pmos w=1u l=1u
 
 * smooths the unit's share of a supply step, since each mV the gate moves
@@ -36,17 +35,6 @@ xvd vdm vdm vss vss sg13_lv_nmos w=2u l=1u
 xvo vnone vdm vss vss sg13_lv_nmos w=0.15u l=7.5u
 xvr vnone ena_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xgo casn vnone vss vss sg13_lv_nmos w=1u l=0.5u
-
-* the start current stops while vref is missing, since it would only flow
-* into the pull-down; vnone swings only up to vt, so it drives an nmos
-* against a leaker-sized load
-xol vok vss vdds vdd sg13_lv_pmos w=0.15u l=100u
-xoi vok vnone vss vss sg13_lv_nmos w=1u l=0.5u
-* the capacitor lifts vok with the supply, because on a supply ramp with en
-* high the leaker alone left the start current off until about 0.8 V
-xok vok vdds cap_cmim w=4u l=4u
-xbn vbad vok vss vss sg13_lv_nmos w=0.15u l=0.13u
-xbp vbad vok vdds vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * disabled: gate and both lines on vss, so the pin follows the sink to vss
 * and the tails start over-driven at enable; strong enough to hold the
