@@ -12,7 +12,7 @@ clock, which is held low until the bias lines and the ring have settled.
 
 .. code-block:: text
 
-    ibias ──► bias_input (common-gate nmos, gate from vref) ──► input diodes ──pbias──► every tail
+    ibias ──► bias_input (common-gate nmos, gate from vref, off below 0.15 V of vref) ──► input diodes ──pbias──► every tail
                                           input diodes ──► bias_ptat ──pbias_t (PTAT)──► every tail
                               (both lines held against vdd by MIM capacitors)
     vref ───► bias_ota ◄── vrep ── replica_cell
@@ -21,7 +21,7 @@ clock, which is held low until the bias lines and the ring have settled.
     ┌──► delay_cell 1 ─► delay_cell 2 ─► delay_cell 3 ─► delay_cell 4 ──┐
     └──────────────────────── crossed (one inversion) ◄─────────────────┤
                                                        clock_buffer ◄───┘──► clk
-    en ──► enable_control (en buffers, reference-present detector) ──► every block
+    en ──► enable_control (en latch, reference-present detector, hold timers, clk_en latch, power-down once clk_en has fallen) ──► every block
 
 The ring core (ring_core: the four delay cells, the replica, the current
 units, the supply switch and the decoupling capacitors on vtune and vb) is
@@ -47,8 +47,10 @@ Pins
    * - en
      - input
      - CMOS, active high
-     - Asynchronous. Low turns every branch off and holds clk low once clk
-       has fallen, so a high phase always finishes.
+     - Asynchronous. A fall is latched only while clk is low, clk_en then
+       clears in that low phase, and ring, clock buffer and bias blocks
+       power down only after clk_en has fallen, so a high phase always
+       finishes and no edge is cut.
    * - ibias
      - input
      - 1.0 uA sunk by the PMU
@@ -80,7 +82,10 @@ Pins
      - CMOS, 8 MHz
      - Low while en is low, while ibias is absent or vref is below about
        0.15 V, and after enable until bias and ring have settled. It starts
-       and stops only in a low phase.
+       and stops only in a low phase. The hold after enable and after a
+       restart is timed by two timers (0.51 to 0.84 us and 0.70 to 1.14 us,
+       fast_hot to slow_cold), which is why the startup row is missed at
+       slow_cold.
 
 Operating conditions
 --------------------

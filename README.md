@@ -11,7 +11,7 @@ frequency with vtune. A differential-to-single-ended amplifier and an inverter
 make the CMOS clock.
 
 ```
- ibias ──► bias_input (common-gate nmos, gate from vref) ──► input diodes ──pbias──► every tail
+ ibias ──► bias_input (common-gate nmos, gate from vref, off below 0.15 V of vref) ──► input diodes ──pbias──► every tail
                                        input diodes ──► bias_ptat ──pbias_t (PTAT)──► every tail
                            (both lines held against vdd by MIM capacitors)
  vref ───► bias_ota ◄── vrep ── replica_cell
@@ -20,7 +20,7 @@ make the CMOS clock.
  ┌──► delay_cell 1 ─► delay_cell 2 ─► delay_cell 3 ─► delay_cell 4 ──┐
  └──────────────────────── crossed (one inversion) ◄─────────────────┤
                                                     clock_buffer ◄───┘──► clk
- en ──► enable_control (en buffers, reference-present detector) ──► every block
+ en ──► enable_control (en latch, reference-present detector, hold timers, clk_en latch, power-down once clk_en has fallen) ──► every block
 ```
 
 ## Results
