@@ -35,19 +35,19 @@ extracted core alone and gives the same figures.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| tune_low, lowest frequency over vtune 0.3 to 1.0 V | at most 7.0 MHz | 5.22 | 5.37 | 6.85 | met, extracted core |
-| tune_high, highest frequency over vtune 0.3 to 1.0 V | at least 9.0 MHz | 10.12 | 10.47 | 12.92 | met, extracted core |
-| frequency at nominal controls (vtune 0.65 V) | 7.0 to 9.0 MHz | 8.22 | | | met |
-| supply_pushing, 1.08 to 1.32 V | at most 3 % | 1.07 | 1.44 | 2.44 | met |
-| temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 15.9 | | | missed (listed) |
-| power at 8.0 MHz (vtune trimmed to 0.660 V) | at most 36 uW (stretch 20) | 18.21 | | | met, stretch met |
-| clock_swing, share of vdd | at least 90 % | 100.2 | 100.3 | 100.0 | met |
-| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.81 | 50.31 | 49.42 | met |
-| duty_mismatch, 20 samples at typical | 45 to 55 % | 47.33 to 51.58 | | | met |
-| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 17.5 | 23.7 | 17.8 | missed at slow_cold (listed) |
-| phase_margin of the replica loop | at least 55 degrees | 70.6 | 88.1 | 72.4 | met |
-| model_agreement, largest model frequency error at held-out vtune points | at most 3 % | 1.27 | 1.20 | 1.07 | met, model against schematic blocks with the extracted core |
-| kvco_ratio (stretch), largest over smallest tuning gain of the fitted law | below 2 | 885 | 3274 | 89 | stretch missed, model |
+| tune_low, lowest frequency over vtune 0.3 to 1.0 V | at most 7.0 MHz | 5.20 | 5.34 | 5.60 | met, extracted core |
+| tune_high, highest frequency over vtune 0.3 to 1.0 V | at least 9.0 MHz | 10.09 | 10.42 | 10.72 | met, extracted core |
+| frequency at nominal controls (vtune 0.65 V) | 7.0 to 9.0 MHz | 8.19 | | | met |
+| supply_pushing, 1.08 to 1.32 V | at most 3 % | 0.80 | 1.02 | 0.90 | met |
+| temperature_span, -40 to 105 C, worst of vtune 0.3, 0.65 and 1.0 V | at most 10 % | 18.5 | | | missed (listed) |
+| power at 8.0 MHz (vtune trimmed) | at most 36 uW (stretch 20) | 18.72 | | | met, stretch met |
+| clock_swing, share of vdd | at least 90 % | 100.1 | 100.3 | 100.0 | met |
+| duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.79 | 50.28 | 49.17 | met |
+| duty_mismatch, 20 samples at typical | 45 to 55 % | no figure (19 samples 46.33 to 53.66) | | | not met, one sample has no operating point (listed) |
+| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 19.8 | 32.9 | 17.0 | missed at slow_cold (listed) |
+| phase_margin of the replica loop | at least 55 degrees | 70.7 | 88.2 | 72.5 | met |
+| model_agreement, largest model frequency error at held-out vtune points | at most 3 % | 1.29 | 1.19 | 1.19 | met, model against schematic blocks with the extracted core |
+| kvco_ratio (stretch), largest over smallest tuning gain of the fitted law | below 2 | 2007 | 926 | 62 | stretch missed, model |
 | area of the drawn ring core | reported | 2825.8 um2 | | | |
 
 All figures are from schematic blocks with the extracted core, except the
@@ -58,31 +58,43 @@ below.
 
 | Own row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| replica_regulation, vrep at -40 and 105 C, 1.08 and 1.32 V | 0.29 to 0.31 V | 0.2967 to 0.2986 | 0.2968 to 0.2988 | 0.2965 to 0.2983 | met |
+| replica_regulation, vrep at -40 and 105 C, 1.08 and 1.32 V | 0.29 to 0.31 V | 0.2967 to 0.2986 | 0.2968 to 0.3022 | 0.2965 to 0.2983 | met |
 | amplifier_headroom, least distance of the amplifier output from its range's ends and of nbias below the stage's reach, -40 and 105 C, 1.08 and 1.32 V | at least 0.1 V | 0.138 | 0.112 | 0.144 | met |
-| phase_margin_crossings, replica-loop phase margin at -40 and 105 C, 1.08 and 1.32 V | at least 55 degrees | 75.8 | 79.8 | 62.2 | met |
-| gain_margin of the replica loop, -40 and 105 C, 1.08 and 1.32 V | at least 10 dB | 15.7 | 13.3 | 17.2 | met |
-| supply_step_pct, largest clk period deviation after 120 mV steps in 10 ns across 1.08 to 1.32 V | at most 5 % | 3.45 | 4.38 | 2.51 | met |
-| supply_ripple_pct, the same under 50 mV peak to peak at 1 MHz around 1.20 V | at most 2 % | 1.43 | 1.50 | 0.84 | met |
-| startup_overshoot, fastest clk cycle above the settled frequency | at most 20 % | 1.6 | 1.8 | 1.7 | met |
-| startup_short_pulse, shortest clk pulse as a share of the settled period | at least 40 % | 49.0 | 48.3 | 48.4 | met |
-| disabled_ua, supply current with en low | at most 0.5 uA | 0.012 | 0.004 | 0.179 | met |
+| phase_margin_crossings, replica-loop phase margin at -40 and 105 C, 1.08 and 1.32 V | at least 55 degrees | 75.9 | 79.8 | 62.4 | met |
+| gain_margin of the replica loop, -40 and 105 C, 1.08 and 1.32 V | at least 10 dB | 15.6 | 13.3 | 17.4 | met |
+| supply_step_pct, largest clk period deviation from the DC-started period after 120 mV steps in 10 ns across 1.08 to 1.32 V, -40 and 105 C | at most 5 % | 6.49 | 6.00 | no figure at -40 C (2.61 at 105 C) | missed (listed) |
+| supply_ripple_pct, the same under 50 mV peak to peak at 1 MHz around 1.20 V | at most 2 % | 1.70 | 1.66 | no figure at -40 C (0.81 at 105 C) | not met at fast_hot, no operating point at -40 C (listed) |
+| supply_step_pin_2pf, supply_step_pct with 2 pF on the ibias pin, 27 C | at most 5 % | 5.40 | | | missed (listed) |
+| startup_overshoot, fastest clk cycle above the DC-started frequency, en edge, ramp and every en-fall position | at most 20 % | 0.7 | 0.2 | 3.0 | met |
+| startup_short_pulse, shortest clk pulse as a share of the DC-started period, the same cases | at least 40 % | 49.4 | 50.1 | 47.6 | met |
+| startup_settling, every clk period after the count within this of the DC-started period, over at least 4 us | at most 2 % | 1.14 | 1.34 | 1.41 | met |
+| restart_cycles, count after ibias returns from 3 us off | at most 20 cycles | 21.9 | 30.0 | 19.2 | missed (listed) |
+| restart_settling, the same settling after the return | at most 2 % | 0.92 | 1.16 | 0.66 | met |
+| restart_overshoot, through the ibias loss and a vref step to 0 V while clk runs | at most 20 % | 0.4 | 0.5 | 1.3 | met |
+| restart_short_pulse, the same cases | at least 40 % | 49.6 | 49.9 | 48.5 | met |
+| disabled_ua, supply current with en low | at most 0.5 uA | 0.014 | 0.005 | 0.199 | met |
 | clk_noref_v, highest clk with ibias absent or vref at 0 V | at most 0.1 V | 0.0001 | 0.0000 | 0.0002 | met |
-| noref_supply_ua, supply current with en high and ibias absent | at most 1.0 uA | 1.11 | 0.75 | 5.67 | missed at typical and fast_hot (listed) |
-| reference_sink_impedance, the bench's ibias sink at 1 uA | at least 100 MOhm | 2086 | 3456 | 801 | met |
-| vb_tuning, frequency moved by vb from 0.9 to 1.1 V at vtune 0.65 V (model bench) | at least 2 % | 9.87 | 6.49 | 8.23 | met |
-| model_pushing, model's supply pushing less the transistors' (model bench) | -0.5 to 0.5 points | 0.001 | -0.001 | -0.005 | met |
+| noref_supply_ua, supply current with en high and ibias absent | at most 1.0 uA | 1.36 | 0.68 | 1.85 | missed at typical and fast_hot (listed) |
+| novref_supply_ua, supply current with en high, ibias present and vref at 0 V | at most 1.0 uA | 0.44 | 0.34 | 1.07 | missed at fast_hot (listed) |
+| reference_sink_impedance, the bench's ibias sink at 1 uA | at least 100 MOhm | 2042 | 3337 | 795 | met |
+| vb_tuning, frequency moved by vb from 0.9 to 1.1 V at vtune 0.65 V (model bench) | at least 2 % | 9.91 | 6.56 | 8.25 | met |
+| model_pushing, model's supply pushing less the transistors' (model bench) | -0.5 to 0.5 points | 0.000 | 0.000 | -0.000 | met |
 
 signoff/ring_core.toml also shows zero DRC errors in the kit's KLayout deck,
 an LVS match by netgen and the planted layout fault (the vtune port label
 moved onto vb) caught by LVS. The own rule script finds no LU.b or wide-metal
 spacing violation on the drawn core. signoff/ring_core.toml ends in SIGNOFF
-PASS, and signoff/robustringclock.toml in SIGNOFF OPEN, since each of its
-failing items is listed in signoff/pending. Its two planted circuit faults
+PASS. signoff/robustringclock.toml ended in SIGNOFF FAIL in that run,
+because supply_ripple_pct had no figure at fast_hot with -40 C (no
+operating point) and was not yet listed; with that row added to
+signoff/pending every failing item of the run is listed, which gives SIGNOFF
+OPEN, but the configuration was not run again after the row was added. Its two planted circuit faults
 are caught at every corner: the Miller capacitor of bias_ota returned to vref
 instead of vrep fails phase_margin, and the varactors' n-well tied to vdd
 instead of vb fails vb_tuning, a figure of the model bench. The CI run took
-19.5 minutes on 8 cores.
+43.9 minutes on 8 cores, above the 30 minutes that CI is meant to stay under,
+mostly because the startup bench now sweeps the en fall in twelve runs at
+0.25 ns steps and its three corners run last.
 
 The Verilog-A model (doc/model.rst) is a phase integrator whose tuning law
 is fitted at each corner by the model bench, from one staircase transient of
@@ -101,17 +113,18 @@ run at several controls or supplies, the worst figure is given.
 Every miss stands in signoff/pending with its best figure and the attempts
 made, together with the misses at the corner crossings, the wiring budget
 of the drawn core and the missed stretch row kvco_ratio. `make crossings`
-(doc/crossings.rst) was run with the present circuit: of its 114 rows 17 are not met, three of them
-the frequency row, which the specification sets at typical only, and the
-others are listed in signoff/pending.
-The duty spread (doc/duty_spread.md), the sweeps, the model record, the
-operating point, the current budget and the plots were
-run before the bias lines were filtered and the replica loop's output stage
-was rebuilt, so their results in doc/results and the datasheet describe that
-earlier design and were not run again. The jitter and frequency noise
-estimates were run with the present bias path (`make jitter`). Each design failure met so far has a
-short note in doc/notes/, and the design review's cases are answered in
-doc/design_review.rst.
+(doc/crossings.rst) was run with the common-gate pin stage, before the
+power-down signal and the pin stage's vref comparator were added: of its 150
+rows 38 are not met, four of them the frequency row, which the
+specification sets at typical only, and the others are listed in
+signoff/pending. The jitter and frequency noise estimates (`make jitter`)
+and the current budget were run at the same state of the design. The duty
+spread (doc/duty_spread.md), the sweeps, the model record, the operating
+point and the plots were run before the bias lines were filtered and the
+replica loop's output stage was rebuilt, so their results in doc/results
+and the datasheet describe that earlier design and were not run again. Each
+design failure met so far has a short note in doc/notes/, and the design
+review's cases are answered in doc/design_review.rst.
 
 ## Use
 
