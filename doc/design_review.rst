@@ -422,7 +422,10 @@ waveforms read against DC-started runs, which gave DR34 to DR38.
      - The pin no longer sits on the diodes' node, so it does not pull det
        down at a step, the loss delay stays on det, and a restart clears
        clk_en only while clk is low. The supply-step rows at fast_hot with
-       -40 C run without a restart (6.38 %, listed with the -40 C miss), and
-       2 pF on the pin adds about 0.6 points at typical.
+       -40 C ran without a restart (6.38 %, listed with the -40 C miss, and
+       7.08 and 7.93 % with 2 and 4 pF on the pin), and 2 pF on the pin adds
+       about 0.6 points at typical. In the last CI run that point found no
+       enabled operating point after the power-down and the pin stage's
+       vref comparator were added (listed).
      - supply_step_pct at -40 C at every corner; supply_step_pin_2pf at
        typical

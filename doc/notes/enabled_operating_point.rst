@@ -32,3 +32,40 @@ After the step from 0.3 to 1.0 V the ring needs about four cycles (0.7 us)
 to settle, and a window that opened 0.3 us after the step read the duty 0.6
 points high there. The clock and temperature benches wait 0.7 us after that
 step, and the sweep 0.4 us after each 0.1 V step.
+
+With the common-gate pin stage
+------------------------------
+
+With bias_input's common-gate stage the held operating point failed again
+in single mismatch samples of the clock bench at typical, with nan in every
+node after gmin stepping, source stepping and the transient operating point
+had each failed. Which samples fail follows the levels at which the ring's
+outputs are held, and no set of levels tried converges in all twenty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outputs held at (V)
+     - Samples without an operating point
+   * - 0 and 0.3
+     - 6, and 7 before the start source's well was taken to vdd
+   * - 0.05 and 0.28 (kept)
+     - 8 (before the power-down and the vref comparator), then 12
+   * - 0.03 and 0.3
+     - 12 and 17
+   * - 0.04 and 0.29
+     - 8 and 17
+   * - 0.05 and 0.3
+     - 17
+   * - 0.03 and 0.27
+     - 12 and 17
+
+The last four rows were run on samples 6, 8, 12 and 17 only, from the
+transient operating point of the clock bench's deck over 20 ns. itl1 and
+itl6 of 500, 50 gmin and source steps, and gmin of 1e-11 left samples 12
+and 17 without an operating point. Nodesets of the tails' lines, which
+helped the first failing sample, were set from the corner's vdd parameter
+and stopped the operating point in decks that alter the supply (the supply
+bench at ss, -40 C, 1.32 V, altered to 1.20 V, and the model bench's supply
+runs with a fault applied), so they were dropped. The cause of the nan is
+not traced, and duty_mismatch stands in signoff/pending.
