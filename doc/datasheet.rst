@@ -453,8 +453,8 @@ While en is low, every branch is off and clk is low. After en rises, the bias
 lines settle first, and the ring runs while clk is held low. clk is released
 in a low phase once the clock timer has run out, so its first pulse is a
 whole one. In the CI run of the table above, the first rising edge of clk
-came 1.57 us after the en edge at typical (vtune 0.3 V), 2.13 us at slow_cold
-and 1.37 us at fast_hot (start-up bench, schematic blocks with the extracted
+came 1.59 us after the en edge at typical (vtune 0.3 V), 2.12 us at slow_cold
+and 1.32 us at fast_hot (start-up bench, schematic blocks with the extracted
 ring core). The startup row counts these held cycles as well.
 
 .. figure:: plots/startup.png
@@ -462,9 +462,8 @@ ring core). The startup row counts these held cycles as well.
    Start-up at typical with vtune 0.3 V: en and clk above, the outputs of
    the ring's last stage below. After en rises, the ring's outputs are pulled
    to the supply until the replica loop has raised nbias, and they then swing
-   for about 0.6 us before clk is released. From the start-up bench of a CI
-   run made before the replica loop's output stage was rebuilt and before
-   the ibias pin was put behind its common-gate stage (schematic blocks
+   for about 0.6 us before clk is released. From the start-up bench of the
+   CI run of the table above, drawn by ``make plots`` (schematic blocks
    with the extracted ring core).
 
 en is asynchronous. A fall of en during a high phase of clk lets that phase

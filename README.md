@@ -120,7 +120,7 @@ specification sets at typical only, and the others are listed in
 signoff/pending. The jitter and frequency noise estimates (`make jitter`)
 and the current budget were run at the same state of the design. The duty
 spread (doc/duty_spread.md), the sweeps, the model record, the operating
-point and the plots were run before the bias lines were filtered and the
+point and the plots other than the start-up and loop-gain plots were run before the bias lines were filtered and the
 replica loop's output stage was rebuilt, so their results in doc/results
 and the datasheet describe that earlier design and were not run again. Each
 design failure met so far has a short note in doc/notes/, and the design
