@@ -69,3 +69,9 @@ and stopped the operating point in decks that alter the supply (the supply
 bench at ss, -40 C, 1.32 V, altered to 1.20 V, and the model bench's supply
 runs with a fault applied), so they were dropped. The cause of the nan is
 not traced, and duty_mismatch stands in signoff/pending.
+
+In the last CI run the same failure stopped the supply_step bench at
+fast_hot with its temperature at -40 C (supply_step_pct and
+supply_ripple_pct without a figure there), after the power-down signal and
+the pin stage's vref comparator were added and the nodesets of the tails'
+lines dropped. Which of these moved it was not run apart.
