@@ -85,7 +85,8 @@ Pins
        and stops only in a low phase. The hold after enable and after a
        restart is timed by two timers (0.51 to 0.84 us and 0.70 to 1.14 us,
        fast_hot to slow_cold), which is why the startup row is missed at
-       slow_cold.
+       slow_cold after an en edge or a 5 us supply ramp, and at every corner
+       after a 10 ns supply ramp with en tied high (listed).
 
 Operating conditions
 --------------------
@@ -114,6 +115,9 @@ Operating conditions
    * - ibias
      - held
      - 1.0 uA
+
+The start-up figures hold for an en edge with the supply settled and for a
+5 us supply ramp with en tied high; a faster ramp lengthens the count.
 
 Every figure is untrimmed. The testbenches drive ibias from a cascoded kit
 NMOS sink with 1 pF on the pin, vref, vtune and vb through 10 kOhm, and en

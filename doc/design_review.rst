@@ -429,3 +429,9 @@ waveforms read against DC-started runs, which gave DR34 to DR38.
        vref comparator were added (listed).
      - supply_step_pct at -40 C at every corner; supply_step_pin_2pf at
        typical
+   * - DR39
+     - A 10 ns supply ramp with en high misses the startup count at every
+       corner, not only at slow_cold.
+     - costs start-up margin
+     - Not fixed; stated under Pins and Operating conditions; listed.
+     - none (the startup bench ramps in 5 us)

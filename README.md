@@ -44,7 +44,7 @@ extracted core alone and gives the same figures.
 | clock_swing, share of vdd | at least 90 % | 100.1 | 100.3 | 100.0 | met |
 | duty, worst of vtune 0.3, 0.65 and 1.0 V | 45 to 55 % | 49.79 | 50.28 | 49.17 | met |
 | duty_mismatch, 20 samples at typical | 45 to 55 % | no figure (19 samples 46.33 to 53.66) | | | not met, one sample has no operating point (listed) |
-| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 19.8 | 32.9 | 17.0 | missed at slow_cold (listed) |
+| startup, worst of en edge and 5 us ramp, vtune 0.3 and 0.65 V | at most 20 cycles | 19.8 | 32.9 | 17.0 | missed at slow_cold, and at every corner on a 10 ns supply ramp with en tied high (listed) |
 | phase_margin of the replica loop | at least 55 degrees | 70.7 | 88.2 | 72.5 | met |
 | model_agreement, largest model frequency error at held-out vtune points | at most 3 % | 1.29 | 1.19 | 1.19 | met, model against schematic blocks with the extracted core |
 | kvco_ratio (stretch), largest over smallest tuning gain of the fitted law | below 2 | 2007 | 926 | 62 | stretch missed, model |
@@ -165,7 +165,7 @@ under `$PDK_ROOT`. `.ci/run` installs Tcl and make from Debian and the
 | vref | input | 0.30 V | swing reference, also sets the ibias pin's level; draws no DC current |
 | vtune | input | 0.30 to 1.00 V | frequency falls as vtune rises, nominal 0.65 V |
 | vb | input | 1.00 V | varactor well, must not sit more than 0.3 V below vtune |
-| clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and after enable until bias and ring have settled (first rising edge 1.3 us after en at fast_hot, 1.6 us at typical, 2.1 us at slow_cold), and it starts and stops only in a low phase; the hold after enable and after a restart is still timed by two timers (0.51 to 0.84 us and 0.70 to 1.14 us, fast_hot to slow_cold), so its count is missed at slow_cold (listed) |
+| clk | output | CMOS, 8 MHz | low while en is low, while ibias is absent or vref is below about 0.15 V, and after enable until bias and ring have settled (first rising edge 1.3 us after en at fast_hot, 1.6 us at typical, 2.1 us at slow_cold), and it starts and stops only in a low phase; the hold after enable and after a restart is still timed by two timers (0.51 to 0.84 us and 0.70 to 1.14 us, fast_hot to slow_cold), so its count is missed at slow_cold after an en edge or a 5 us supply ramp, and at every corner after a 10 ns supply ramp with en tied high (listed) |
 
 ## Layout of the repository
 
